@@ -1,0 +1,25 @@
+* ==============================================================================
+* divider.sp    Feedback divider, 1.2 V from the 0.5 V reference
+* ==============================================================================
+* Twelve equal rppd units, seven over five, so the ratio is exactly 1.4 and
+* tracks over process and temperature. About 10 uA at 1.2 V.
+
+.subckt divider vout fb gnd
+
+* upper leg
+XRU1  vout  nu1   gnd  rppd w=0.5u l=18u
+XRU2  nu1   nu2   gnd  rppd w=0.5u l=18u
+XRU3  nu2   nu3   gnd  rppd w=0.5u l=18u
+XRU4  nu3   nu4   gnd  rppd w=0.5u l=18u
+XRU5  nu4   nu5   gnd  rppd w=0.5u l=18u
+XRU6  nu5   nu6   gnd  rppd w=0.5u l=18u
+XRU7  nu6   fb    gnd  rppd w=0.5u l=18u
+
+* lower leg
+XRL1  fb    nl1   gnd  rppd w=0.5u l=18u
+XRL2  nl1   nl2   gnd  rppd w=0.5u l=18u
+XRL3  nl2   nl3   gnd  rppd w=0.5u l=18u
+XRL4  nl3   nl4   gnd  rppd w=0.5u l=18u
+XRL5  nl4   gnd   gnd  rppd w=0.5u l=18u
+
+.ends divider
