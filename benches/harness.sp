@@ -1,0 +1,43 @@
+* ==============================================================================
+* harness.sp    Shared whole-circuit test fixture
+* ==============================================================================
+* The deck supplies vsup (Vsup) and the load, and sets .param hold before
+* this file is included.
+
+.include $ROOT/ip/bias.sp
+.include $ROOT/ip/ota.sp
+.include $ROOT/ip/class_ab.sp
+.include $ROOT/ip/divider.sp
+.include $ROOT/ip/conveyor.sp
+.include $ROOT/ip/comparator.sp
+.include $ROOT/ip/level_shifter.sp
+.include $ROOT/ip/power_stage.sp
+.include $ROOT/ip/hybrid_supply.sp
+
+* input supply
+Rsup   vsup     vsup_r  0.1
+Lsup   vsup_r   vin     1n
+
+* logic rail and references
+Vlog   vlogic   0       {vlogic}
+Vref   vref_src 0       0.5
+Rref   vref_src vref    1k
+Iref   iref     0       5u
+Rrefi  iref     0       10meg
+
+* clock and sequencer
+Vclk   clk_src  0       PULSE(0 {vlogic} 0 1n 1n 49n 100n)
+Rclk   clk_src  clk     100
+Vrst   rst_n    0       {vlogic}
+Ven    en       0       {vlogic}
+.include $ROOT/benches/sequencer.sp
+
+* macro
+XDUT   vin vlogic 0 iref vref release vout lx hybrid_supply
+
+* inductor, Q of 20 at 1 MHz
+Lout   lx       lmid    22u
+Rout   lmid     vout    6.91
+
+* domain load
+XCL    vout     0       cap_cmim w=577u l=577u

@@ -1,0 +1,19 @@
+psrr: supply rejection at 100 kHz, 0.3 mA, switch idle
+* ==============================================================================
+* psrr.sp    Supply rejection at 100 kHz
+* ==============================================================================
+
+.param hold=0
+Vsup   vsup     0       dc {vdd} ac 1
+.include $ROOT/benches/harness.sp
+
+Iload  vout     0       0.3m
+
+.control
+op
+ac dec 10 10k 1meg
+meas ac gain_db find vdb(vout) at=100k
+let psrr_db = -gain_db
+print psrr_db
+.endc
+.end

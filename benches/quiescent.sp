@@ -1,0 +1,22 @@
+quiescent: input current at no load
+* ==============================================================================
+* quiescent.sp    Input current at no load
+* ==============================================================================
+* Taken from a transient, because a failed operating point turns silently
+* into a transient one.
+
+.param hold=0
+Vsup   vsup     0       {vdd}
+.include $ROOT/benches/harness.sp
+
+.tran 2n 20u
+.save i(Vsup)
+
+.control
+run
+meas tran isup avg i(Vsup) from=10u to=20u
+let iq_ua = -1e6*isup
+print iq_ua
+rusage time
+.endc
+.end

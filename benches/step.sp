@@ -1,0 +1,26 @@
+step: undershoot for a 1 to 15 mA load step
+* ==============================================================================
+* step.sp    Load step from idle at 1 mA to 15 mA
+* ==============================================================================
+* The load starts at 0.3 mA, where the switch is idle, and rises to 1 mA
+* first. Starting at 1 mA would put the comparator inside its hysteresis band
+* at the operating point.
+
+.param hold=0
+Vsup   vsup     0       {vdd}
+.include $ROOT/benches/harness.sp
+
+Iload  vout     0       PWL(0 0.3m  5u 0.3m  6u 1m  15u 1m  16u 15m)
+
+.tran 1n 25u
+.save v(vout)
+
+.control
+run
+meas tran vmean avg v(vout) from=10u to=15u
+meas tran vlow  min v(vout) from=15u to=25u
+let undershoot_mv = 1000*(vmean - vlow)
+print undershoot_mv
+rusage time
+.endc
+.end

@@ -1,0 +1,32 @@
+* ==============================================================================
+* hybrid_supply.sp    Linear-assisted 1.2 V supply macro
+* ==============================================================================
+
+.subckt hybrid_supply vin vlogic gnd iref vref release vout lx
+
+* bias
+XBIAS  vin gnd iref nb                         bias
+
+* linear regulator
+XOTA   vin gnd iref nb vref fb vout gate_p gate_n ota
+XOUT   vin gnd gate_p gate_n vout vsense        class_ab
+XDIV   vout fb gnd                              divider
+
+* current sense
+XCCI   vin gnd iref nb vsense vout sense        conveyor
+XCMP   vin gnd nb in_p sense ctrl               comparator
+
+* switch
+XLS    vin vlogic gnd release enable            level_shifter
+XPWR   vin gnd iref nb vout ctrl enable lx      power_stage
+
+* wire loads
+XWVO   vout   gnd cparasitic c=400f
+XWLX   lx     gnd cparasitic c=300f
+XWGP   gate_p gnd cparasitic c=100f
+XWVS   vsense gnd cparasitic c=50f
+XWSN   sense  gnd cparasitic c=30f
+XWFB   fb     gnd cparasitic c=20f
+XWCT   ctrl   gnd cparasitic c=30f
+
+.ends hybrid_supply
