@@ -10,6 +10,7 @@ CONFIGS  = $(wildcard signoff/*.toml)
 all: rtl
 
 include rtl/rules.mk
+include tests/rules.mk
 
 # ------------------------------------------------------------------------------
 # Tool and kit checks
@@ -46,7 +47,7 @@ mc: tools rtl
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: tools rtl soft_start_tb
+test: tools rtl soft_start_tb check-measures
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \

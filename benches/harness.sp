@@ -28,7 +28,7 @@ Rrefi  iref     0       10meg
 * clock and sequencer
 Vclk   clk_src  0       PULSE(0 {vlogic} 0 1n 1n 49n 100n)
 Rclk   clk_src  clk     100
-Vrst   rst_n    0       {vlogic}
+Vrst   rst_n    0       PWL(0 0  50n 0  51n {vlogic})
 Ven    en       0       {vlogic}
 .include $ROOT/benches/sequencer.sp
 

@@ -14,34 +14,5 @@ Iload  vout     0       PWL(0 0.3m  30u 0.3m  31u 1m  60u 1m  61u 3m  90u 3m
 .tran 2n 150u
 .save v(vout) v(lx) i(Lout) i(Vsup) v(xdut.ctrl)
 
-.control
-run
-
-* plateau means, last 15 us of each
-meas tran vmean_0p3 avg v(vout) from=15u  to=30u
-meas tran vmean_1   avg v(vout) from=45u  to=60u
-meas tran vmean_3   avg v(vout) from=75u  to=90u
-meas tran vmean_10  avg v(vout) from=105u to=120u
-meas tran vmean_15  avg v(vout) from=135u to=150u
-meas tran il_15     avg i(Lout) from=135u to=150u
-
-* worst plateau
-let error = abs(vmean_0p3 - 1.2)
-if abs(vmean_1 - 1.2) > error
-  let error = abs(vmean_1 - 1.2)
-end
-if abs(vmean_3 - 1.2) > error
-  let error = abs(vmean_3 - 1.2)
-end
-if abs(vmean_10 - 1.2) > error
-  let error = abs(vmean_10 - 1.2)
-end
-if abs(vmean_15 - 1.2) > error
-  let error = abs(vmean_15 - 1.2)
-end
-let error_mv = 1000*error
-let share_15_pct = 100*il_15/15m
-print error_mv share_15_pct
-rusage time
-.endc
+.include $ROOT/benches/measure/profile.sp
 .end

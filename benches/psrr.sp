@@ -9,11 +9,5 @@ Vsup   vsup     0       dc {vdd} ac 1
 
 Iload  vout     0       0.3m
 
-.control
-op
-ac dec 10 10k 1meg
-meas ac gain_db find vdb(vout) at=100k
-let psrr_db = -gain_db
-print psrr_db
-.endc
+.include $ROOT/benches/measure/psrr.sp
 .end

@@ -12,11 +12,5 @@ Vsup   vsup     0       {vdd}
 .tran 2n 20u
 .save i(Vsup)
 
-.control
-run
-meas tran isup avg i(Vsup) from=10u to=20u
-let iq_ua = -1e6*isup
-print iq_ua
-rusage time
-.endc
+.include $ROOT/benches/measure/quiescent.sp
 .end

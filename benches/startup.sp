@@ -12,19 +12,7 @@ Vsup   vsup     0       PWL(0 0 1u {vdd})
 Rload  vout     0       80
 
 .tran 2n 30u uic
-.save v(vout) v(vin) v(release) v(lx)
+.save v(vout) v(vin) v(release) v(lx) v(xdut.xpwr.pg)
 
-.control
-run
-meas tran t_release when v(release)=0.6 rise=1
-meas tran t_low  when v(vout)=1.152 cross=last
-meas tran t_high when v(vout)=1.248 cross=last from=1u
-let t_enter = t_low
-if t_high > t_enter
-  let t_enter = t_high
-end
-let settle_us = 1e6*(t_enter - 1u)
-print settle_us t_release
-rusage time
-.endc
+.include $ROOT/benches/measure/startup.sp
 .end

@@ -15,12 +15,5 @@ Iload  vout     0       PWL(0 0.3m  5u 0.3m  6u 1m  15u 1m  16u 15m)
 .tran 1n 25u
 .save v(vout)
 
-.control
-run
-meas tran vmean avg v(vout) from=10u to=15u
-meas tran vlow  min v(vout) from=15u to=25u
-let undershoot_mv = 1000*(vmean - vlow)
-print undershoot_mv
-rusage time
-.endc
+.include $ROOT/benches/measure/step.sp
 .end

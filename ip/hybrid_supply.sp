@@ -20,6 +20,10 @@ XCMP   vin gnd nb in_p sense ctrl               comparator
 XLS    vin vlogic gnd release enable            level_shifter
 XPWR   vin gnd iref nb vout ctrl enable lx      power_stage
 
+* input decoupling
+XCIN   vin    gnd cap_cmim w=365u l=365u
+* 200 pF takes the switch current edges off the supply bond wire
+
 * wire loads
 XWVO   vout   gnd cparasitic c=400f
 XWLX   lx     gnd cparasitic c=300f

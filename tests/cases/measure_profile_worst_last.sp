@@ -1,0 +1,27 @@
+measure_profile_worst_last: worst plateau last, 9 mV high at 15 mA
+* ==============================================================================
+* measure_profile_worst_last.sp    Worst plateau at 15 mA
+* ==============================================================================
+* Outside the windows vout sits at 1.15 V. The inductor carries 12 mA at
+* 15 mA and 3 mA before, each with a zero-mean triangle.
+* expect error_mv      9    0.05
+* expect share_15_pct  80   0.5
+
+* output plateaus
+Vout   vout     0       PWL(0 1.15  14.5u 1.15  14.9u 1.196  30u 1.196
++                           30.5u 1.15  44.5u 1.15  44.9u 1.203  60u 1.203
++                           60.5u 1.15  74.5u 1.15  74.9u 1.1985  90u 1.1985
++                           90.5u 1.15  104.5u 1.15  104.9u 1.205  120u 1.205
++                           120.5u 1.15  134.5u 1.15  134.9u 1.209  150u 1.209)
+
+* inductor
+Lout   lx       0       22u
+Ilx    0        lx      PWL(0 3m  134.5u 3m  134.9u 12m)
+* ngspice reads a zero pulse width as TSTOP, so the triangles get a 1 ns top.
+Ilrip  0        lx      PULSE(-3m 3m 0 0.4995u 0.4995u 1n 1u)
+
+.tran 10n 150u
+.save v(vout) i(Lout)
+
+.include $ROOT/benches/measure/profile.sp
+.end
