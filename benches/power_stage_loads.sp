@@ -6,32 +6,40 @@ Power stage at three loads, in hold and at start-up
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/power_stage.sp
 
-* The models leave near-floating nodes inside gate stacks, and the operating
-* point fails without a small shunt on every node.
+* A 100 Gohm shunt on every node is added, because the operating point of the
+* block does not converge without it.
 .option rshunt=1e11
-
-.csparam vddc={vdd}
 
 * ------------------------------------------------------------------------------
 * Cases
 * ------------------------------------------------------------------------------
 * sel 1 light, 2 medium, 3 heavy then hold, 4 supply ramp in hold
+* The light and medium cases run in discontinuous mode with a fixed peak
+* current. The heavy case starts with one long pulse that brings the inductor
+* to its mean current, then runs at a fixed duty.
 
-.param ipeak_light  = 6m
-.param ipeak_medium = 8m
-.param period_light  = 550n
-.param period_medium = 587n
+.param ipeak_light   = 6m
+.param ipeak_medium  = 8m
+.param on_light      = {ipeak_light*22u/(vdd-1.2)}
+.param on_medium     = {ipeak_medium*22u/(vdd-1.2)}
+.param period_light  = {on_light + ipeak_light*22u/1.2 + 220n}
+.param period_medium = {on_medium + ipeak_medium*22u/1.2 + 150n}
 .param period_heavy  = 143n
 .param duty_heavy    = {1.32/vdd}
 .param ramp_heavy    = {363n/(vdd-1.335)}
 .param start         = 100n
-.param hold_start    = 3u
+.param hold_start    = {start + ramp_heavy + 1.9u}
 .param ramp_time     = 5u
+
+.csparam vddc          = {vdd}
+.csparam period_light  = {period_light}
+.csparam period_medium = {period_medium}
+.csparam hold_start    = {hold_start}
 
 Vsel  sel  0 1
 
-Vcl   cl   0 pulse(0 1 {start} 1n 1n {ipeak_light*22u/(vdd-1.2)}  {period_light}  3)
-Vcm   cm   0 pulse(0 1 {start} 1n 1n {ipeak_medium*22u/(vdd-1.2)} {period_medium} 3)
+Vcl   cl   0 pulse(0 1 {start} 1n 1n {on_light}  {period_light}  3)
+Vcm   cm   0 pulse(0 1 {start} 1n 1n {on_medium} {period_medium} 3)
 Vchp  chp  0 pulse(0 1 {start} 1n 1n {ramp_heavy} 10u 1)
 Vchc  chc  0 pulse(0 1 {start+ramp_heavy+(1-duty_heavy)*period_heavy} 1n 1n
 +                 {duty_heavy*period_heavy} {period_heavy})
@@ -69,7 +77,7 @@ Rind  lm     vout   6.91
 
 * output, with the regulator as a 1.2 V source behind 1 ohm
 XCout vout   0      cap_cmim w=577u l=577u
-Breg  reg    0      v = min(1.2, 2*v(sup)/3)
+Breg  reg    0      v = v(sel) > 3.5 ? min(1.2, 2*v(sup)/3) : 1.2
 Rreg  reg    vout   1
 Bload vout   0      i = v(sel) < 1.5 ? 1.8m : v(sel) < 2.5 ? 3m : v(sel) < 3.5 ? 15m : 0
 
@@ -82,23 +90,27 @@ let vh = vddc - 0.5
 * Light load, 1.8 mA
 * ------------------------------------------------------------------------------
 
-tran 0.1n 2.4u
-* third pulse and the idle after it
+* three pulses, then idle
+let t_end  = 100e-9 + 3*period_light
+let t_stop = t_end + 600e-9
+tran 0.1n $&t_stop
 meas tran t_nmos  when v(xdut.ng)=0.5 fall=3 > /dev/null
 meas tran izcd_light_ma find i(Lind) at=$&t_nmos > /dev/null
 let izcd_light_ma = izcd_light_ma * 1e3
-meas tran lx_min_light_v min v(lx) from=650n to=2.4u > /dev/null
-let t_ring = t_nmos + 50e-9
-meas tran lx_top   max v(lx) from=$&t_ring to=2.2u > /dev/null
-meas tran lx_bot   min v(lx) from=$&t_ring to=2.2u > /dev/null
+meas tran lx_min_light_v min v(lx) from=100n to=$&t_stop > /dev/null
+let t_ring     = t_nmos + 50e-9
+let t_ring_end = t_nmos + 250e-9
+meas tran lx_top max v(lx) from=$&t_ring to=$&t_ring_end > /dev/null
+meas tran lx_bot min v(lx) from=$&t_ring to=$&t_ring_end > /dev/null
 let ring_light_mv = (lx_top - lx_bot) * 1e3
-meas tran iq_idle_ua avg i(Vblk) from=2.2u to=2.4u > /dev/null
+let t_idle = t_stop - 200e-9
+meas tran iq_idle_ua avg i(Vblk) from=$&t_idle to=$&t_stop > /dev/null
 let iq_idle_ua = iq_idle_ua * 1e6
-let p_block = v(vin_ps)*i(Vblk)
-meas tran p_in  avg p_block from=650n to=1.75u > /dev/null
+let p_block  = v(vin_ps)*i(Vblk)
 let p_switch = v(lx)*i(Lind)
-meas tran p_lx  avg p_switch from=650n to=1.75u > /dev/null
-meas tran il_avg_light_ma avg i(Lind)   from=650n to=1.75u > /dev/null
+meas tran p_in  avg p_block  from=100n to=$&t_end > /dev/null
+meas tran p_lx  avg p_switch from=100n to=$&t_end > /dev/null
+meas tran il_avg_light_ma avg i(Lind) from=100n to=$&t_end > /dev/null
 let loss_light_mw   = (p_in - p_lx) * 1e3
 let il_avg_light_ma = il_avg_light_ma * 1e3
 print izcd_light_ma lx_min_light_v ring_light_mv iq_idle_ua loss_light_mw il_avg_light_ma
@@ -108,19 +120,23 @@ print izcd_light_ma lx_min_light_v ring_light_mv iq_idle_ua loss_light_mw il_avg
 * ------------------------------------------------------------------------------
 
 alter Vsel dc=2
-tran 0.1n 1.9u
+let t_end  = 100e-9 + 3*period_medium
+let t_stop = t_end + 300e-9
+tran 0.1n $&t_stop
 meas tran t_nmos  when v(xdut.ng)=0.5 fall=3 > /dev/null
 meas tran izcd_ma find i(Lind) at=$&t_nmos > /dev/null
-let t_search = t_nmos - 30e-9
-meas tran t_zero  when i(Lind)=0 fall=1 from=$&t_search > /dev/null
+* lead over the zero crossing, from the down-slope just before the opening
+let t_slope = t_nmos - 20e-9
+meas tran il_slope find i(Lind) at=$&t_slope > /dev/null
+let zcd_lead_ns = izcd_ma / (il_slope - izcd_ma) * 20
 let izcd_ma     = izcd_ma * 1e3
-let zcd_lead_ns = (t_zero - t_nmos) * 1e9
-meas tran lx_min_medium_v min v(lx) from=690n to=1.9u > /dev/null
-let t_ring = t_nmos + 50e-9
-meas tran lx_top   max v(lx) from=$&t_ring to=1.86u > /dev/null
-meas tran lx_bot   min v(lx) from=$&t_ring to=1.86u > /dev/null
+meas tran lx_min_medium_v min v(lx) from=100n to=$&t_stop > /dev/null
+let t_ring     = t_nmos + 50e-9
+let t_ring_end = t_nmos + 250e-9
+meas tran lx_top max v(lx) from=$&t_ring to=$&t_ring_end > /dev/null
+meas tran lx_bot min v(lx) from=$&t_ring to=$&t_ring_end > /dev/null
 let ring_medium_mv = (lx_top - lx_bot) * 1e3
-meas tran il_avg_medium_ma avg i(Lind) from=100n to=1.86u > /dev/null
+meas tran il_avg_medium_ma avg i(Lind) from=100n to=$&t_end > /dev/null
 let il_avg_medium_ma = il_avg_medium_ma * 1e3
 print izcd_ma zcd_lead_ns lx_min_medium_v ring_medium_mv il_avg_medium_ma
 
@@ -129,28 +145,33 @@ print izcd_ma zcd_lead_ns lx_min_medium_v ring_medium_mv il_avg_medium_ma
 * ------------------------------------------------------------------------------
 
 alter Vsel dc=3
-tran 0.1n 3.6u
-* edges of a late cycle
-meas tran t_poff  when v(xdut.pg)=$&vh rise=1 from=2.5u > /dev/null
+let t_stop = hold_start + 600e-9
+tran 0.1n $&t_stop
+* a late cycle before hold
+let t_from = hold_start - 400e-9
+meas tran t_poff  when v(xdut.pg)=$&vh rise=1 from=$&t_from > /dev/null
 meas tran t_non   when v(xdut.ng)=0.5  rise=1 from=$&t_poff > /dev/null
 meas tran t_noff  when v(xdut.ng)=0.5  fall=1 from=$&t_non > /dev/null
 meas tran t_pon   when v(xdut.pg)=$&vh fall=1 from=$&t_noff > /dev/null
 let dead_pn_ns = (t_non - t_poff) * 1e9
 let dead_np_ns = (t_pon - t_noff) * 1e9
-meas tran lx_min_heavy_v min v(lx) from=1.5u to=2.99u > /dev/null
-meas tran il_avg_heavy_ma avg i(Lind) from=1.5u to=2.93u > /dev/null
-let p_block = v(vin_ps)*i(Vblk)
-meas tran p_in  avg p_block from=1.5u to=2.93u > /dev/null
+let t_from = hold_start - 1.43e-6
+let t_to   = hold_start - 0.07e-6
+meas tran lx_min_heavy_v min v(lx) from=$&t_from to=$&t_to > /dev/null
+meas tran il_avg_heavy_ma avg i(Lind) from=$&t_from to=$&t_to > /dev/null
+let p_block  = v(vin_ps)*i(Vblk)
 let p_switch = v(lx)*i(Lind)
-meas tran p_lx  avg p_switch from=1.5u to=2.93u > /dev/null
+meas tran p_in avg p_block  from=$&t_from to=$&t_to > /dev/null
+meas tran p_lx avg p_switch from=$&t_from to=$&t_to > /dev/null
 let loss_heavy_mw   = (p_in - p_lx) * 1e3
 let il_avg_heavy_ma = il_avg_heavy_ma * 1e3
 print dead_pn_ns dead_np_ns lx_min_heavy_v il_avg_heavy_ma loss_heavy_mw
 
-meas tran t_decay when i(Lind)=0.2m fall=1 from=3u > /dev/null
-let hold_decay_ns = (t_decay - 3e-6) * 1e9
-meas tran lx_min_hold_v min v(lx) from=3u to=3.6u > /dev/null
-meas tran pg_min_hold_v min v(xdut.pg) from=3.01u to=3.6u > /dev/null
+meas tran t_decay when i(Lind)=0.2m fall=1 from=$&hold_start > /dev/null
+let hold_decay_ns = (t_decay - hold_start) * 1e9
+let t_from = hold_start + 10e-9
+meas tran lx_min_hold_v min v(lx) from=$&hold_start to=$&t_stop > /dev/null
+meas tran pg_min_hold_v min v(xdut.pg) from=$&t_from to=$&t_stop > /dev/null
 print hold_decay_ns lx_min_hold_v pg_min_hold_v
 
 * ------------------------------------------------------------------------------
@@ -159,8 +180,8 @@ print hold_decay_ns lx_min_hold_v pg_min_hold_v
 
 alter Vsel dc=4
 tran 0.5n 5.5u
-meas tran il_max  max i(Lind) from=0 to=5.5u > /dev/null
-meas tran il_min  min i(Lind) from=0 to=5.5u > /dev/null
+meas tran il_max max i(Lind) from=0 to=5.5u > /dev/null
+meas tran il_min min i(Lind) from=0 to=5.5u > /dev/null
 let il_peak_ramp_ma = (abs(il_max) + abs(il_min) + abs(abs(il_max) - abs(il_min))) * 0.5e3
 let vsg = v(vin_ps)-v(xdut.pg)
 meas tran vsg_max_ramp_v max vsg from=0 to=5.5u > /dev/null

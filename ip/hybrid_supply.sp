@@ -21,8 +21,10 @@ XLS    vin vlogic gnd release enable            level_shifter
 XPWR   vin gnd iref nb vout ctrl enable lx      power_stage
 
 * input decoupling
-XCIN   vin    gnd cap_cmim w=365u l=365u
-* 200 pF takes the switch current edges off the supply bond wire
+XCIN   vin    cin     cap_cmim w=365u l=365u
+XRIN   cin    gnd gnd rppd w=60u l=0.5u
+* 200 pF takes the switch edges off the supply bond wire; the 2 ohm in series
+* damps its resonance with the 1 nH wire
 
 * wire loads
 XWVO   vout   gnd cparasitic c=400f

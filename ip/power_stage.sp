@@ -1,0 +1,207 @@
+* ==============================================================================
+* power_stage.sp    Buck switches, drivers and zero-current detector
+* ==============================================================================
+* The armed latch is set by every pmos cycle and cleared by the zero-current
+* detector, so the nmos switch stays off after a trip until the next pmos cycle.
+* The detector is powered only while armed. It auto-zeroes its sense device on
+* a hold capacitor while the pmos switch is on, because a plain pair would need
+* a trip current of about 3 mA to stay clear of its own offset.
+
+.subckt power_stage vin gnd pb nb vout ctrl enable lx
+
+* ------------------------------------------------------------------------------
+* Switches
+* ------------------------------------------------------------------------------
+
+XPSW  lx         pg         vin        vin        sg13_hv_pmos w=6000u  l=0.4u   ng=600     $ 1.3 ohm at 1.8 V drive
+XNSW  lx         ng         gnd        gnd        sg13_hv_nmos w=2000u  l=0.45u  ng=200     $ 1.2 ohm, a third of the pmos
+
+* damping
+XPDMP lx         damp       vout       vin        sg13_hv_pmos w=80u    l=0.4u   ng=8       $ 400 ohm at 1.2 V
+
+* ------------------------------------------------------------------------------
+* Request
+* ------------------------------------------------------------------------------
+
+XPRQ0 req_b      ctrl       vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XPRQ1 req_b      enable     vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNRQ0 req_b      ctrl       rq         gnd        sg13_hv_nmos w=2u     l=0.45u
+XNRQ1 rq         enable     gnd        gnd        sg13_hv_nmos w=2u     l=0.45u
+XPRQ2 req        req_b      vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNRQ2 req        req_b      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* ------------------------------------------------------------------------------
+* Pmos switch driver
+* ------------------------------------------------------------------------------
+
+* request, once ng is low
+XPPC0 pon        req_b      pc         vin        sg13_hv_pmos w=8u     l=0.4u
+XPPC1 pc         ng         vin        vin        sg13_hv_pmos w=8u     l=0.4u
+XNPC0 pon        req_b      gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
+XNPC1 pon        ng         gnd        gnd        sg13_hv_nmos w=8u     l=0.45u             $ trips near one threshold
+
+* taper
+XPPD1 p1         pon        vin        vin        sg13_hv_pmos w=8u     l=0.4u              $ taper of about 6 to the switch gate
+XNPD1 p1         pon        gnd        gnd        sg13_hv_nmos w=4u     l=0.45u
+XPPD2 p2         p1         vin        vin        sg13_hv_pmos w=48u    l=0.4u   ng=4
+XNPD2 p2         p1         gnd        gnd        sg13_hv_nmos w=24u    l=0.45u  ng=2
+XPPD3 pg         p2         vin        vin        sg13_hv_pmos w=320u   l=0.4u   ng=32      $ 8 pF gate
+XNPD3 pg         p2         gnd        gnd        sg13_hv_nmos w=160u   l=0.45u  ng=16
+
+* pg sense
+XPPS0 p_on       pg         vin        vin        sg13_hv_pmos w=4u     l=0.4u              $ mid-supply trip
+XNPS0 p_on       pg         gnd        gnd        sg13_hv_nmos w=2u     l=0.45u
+XPPS1 p_off      p_on       vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNPS1 p_off      p_on       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* ------------------------------------------------------------------------------
+* Nmos switch driver
+* ------------------------------------------------------------------------------
+
+* armed, pmos off, no request, and lx low or timed out
+XPNC0 non_b      armed      vin        vin        sg13_hv_pmos w=6u     l=0.4u              $ wide for the four-high stack
+XPNC1 non_b      p_off      vin        vin        sg13_hv_pmos w=6u     l=0.4u
+XPNC2 non_b      req_b      vin        vin        sg13_hv_pmos w=6u     l=0.4u
+XPNC3 non_b      lx_low     nc0        vin        sg13_hv_pmos w=6u     l=0.4u
+XPNC4 nc0        timeout    vin        vin        sg13_hv_pmos w=6u     l=0.4u
+XNNC0 non_b      armed      nc1        gnd        sg13_hv_nmos w=6u     l=0.45u
+XNNC1 nc1        p_off      nc2        gnd        sg13_hv_nmos w=6u     l=0.45u
+XNNC2 nc2        req_b      nc3        gnd        sg13_hv_nmos w=6u     l=0.45u
+XNNC3 nc3        lx_low     gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
+XNNC4 nc3        timeout    gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
+
+* taper
+XPND1 n1         non_b      vin        vin        sg13_hv_pmos w=8u     l=0.4u              $ taper of about 5 to the switch gate
+XNND1 n1         non_b      gnd        gnd        sg13_hv_nmos w=4u     l=0.45u
+XPND2 n2         n1         vin        vin        sg13_hv_pmos w=40u    l=0.4u   ng=4
+XNND2 n2         n1         gnd        gnd        sg13_hv_nmos w=20u    l=0.45u  ng=2
+XPND3 ng         n2         vin        vin        sg13_hv_pmos w=200u   l=0.4u   ng=20      $ 3 pF gate
+XNND3 ng         n2         gnd        gnd        sg13_hv_nmos w=100u   l=0.45u  ng=10
+
+* ng sense
+XPNS0 n_off      ng         vin        vin        sg13_hv_pmos w=1u     l=0.4u
+XNNS0 n_off      ng         gnd        gnd        sg13_hv_nmos w=8u     l=0.45u             $ trips near one threshold
+XPNS1 n_on       n_off      vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNNS1 n_on       n_off      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* lx sense, powered while armed
+XPLX0 lx_low     lx         lx0        vin        sg13_hv_pmos w=10u    l=0.4u              $ trips near 1 V
+XPLX1 lx0        armed_b    vin        vin        sg13_hv_pmos w=10u    l=0.4u
+XNLX0 lx_low     lx         gnd        gnd        sg13_hv_nmos w=4u     l=0.45u
+XNLX1 lx_low     armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* ------------------------------------------------------------------------------
+* Timers
+* ------------------------------------------------------------------------------
+
+* dead-time limit, 10 ns after p_off
+XPTD0 dead_ramp  p_off      vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNTD0 dead_ramp  p_off      dead_tail  gnd        sg13_hv_nmos w=2u     l=0.45u
+XNTD1 dead_tail  nb         gnd        gnd        sg13_hv_nmos w=2u     l=1u                $ 5 uA
+XCTD  dead_ramp  gnd                              cap_cmim     w=5u     l=5u                $ 10 ns at 5 uA
+XPTD2 timeout    dead_ramp  vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNTD2 timeout    dead_ramp  gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* zero-current blanking, 10 ns after ng
+XPBK0 blank_head pb         vin        vin        sg13_hv_pmos w=4u     l=1u                $ 5 uA
+XPBK1 blank      n_off      blank_head vin        sg13_hv_pmos w=2u     l=0.4u
+XNBK1 blank      n_off      gnd        gnd        sg13_hv_nmos w=2u     l=0.45u
+XCBK  blank      gnd                              cap_cmim     w=5u     l=5u                $ 10 ns at 5 uA
+XPBK2 blank_b    blank      vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNBK2 blank_b    blank      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* ------------------------------------------------------------------------------
+* Armed latch
+* ------------------------------------------------------------------------------
+
+* trip once unblanked and lx is no longer below the threshold
+XPZT0 trip       blank_b    trip0      vin        sg13_hv_pmos w=4u     l=0.4u
+XPZT1 trip0      lx_neg     vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNZT0 trip       blank_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNZT1 trip       lx_neg     gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* set by the pmos gate, cleared by the trip
+XPAL0 armed      trip       al0        vin        sg13_hv_pmos w=4u     l=0.4u
+XPAL1 al0        armed_b    vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNAL0 armed      trip       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNAL1 armed      armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XPAL2 armed_b    p_on       al1        vin        sg13_hv_pmos w=4u     l=0.4u
+XPAL3 al1        armed      vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNAL2 armed_b    p_on       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNAL3 armed_b    armed      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* damping gate, on while disarmed
+XPDG0 damp       armed_b    vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNDG0 damp       armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* ------------------------------------------------------------------------------
+* Zero-current detector
+* ------------------------------------------------------------------------------
+
+* supply
+XPZS  zsup       armed_b    vin        vin        sg13_hv_pmos w=10u    l=0.4u              $ 30 uA with little drop
+XNZS  zsup       armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* auto-zero while the pmos switch is on and requested, so that the hold opens
+* before lx moves
+XPAZ0 az         armed_b    az0        vin        sg13_hv_pmos w=2u     l=0.4u
+XPAZ1 az0        req_b      az1        vin        sg13_hv_pmos w=2u     l=0.4u
+XPAZ3 az1        p_off      vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNAZ0 az         armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNAZ1 az         req_b      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNAZ3 az         p_off      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XPAZ2 az_b       az         vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNAZ2 az_b       az         gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* source ground, released after the hold switch opens
+XPGD0 src_gnd_b  armed_b    src_gnd0   vin        sg13_hv_pmos w=2u     l=0.4u
+XPGD1 src_gnd0   az         vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNGD0 src_gnd_b  armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNGD1 src_gnd_b  az         gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XPGD2 src_gnd    src_gnd_b  vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNGD2 src_gnd    src_gnd_b  gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* sense source to lx once unblanked, so that lx swings stay off the hold
+XPCM0 cmp        blank_b    cm0        vin        sg13_hv_pmos w=4u     l=0.4u
+XPCM1 cm0        req        cm1        vin        sg13_hv_pmos w=4u     l=0.4u
+XPCM2 cm1        armed_b    vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNCM0 cmp        blank_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNCM1 cmp        req        gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNCM2 cmp        armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* preset to lx below threshold between hold and compare
+XPPR0 pre        armed_b    pr0        vin        sg13_hv_pmos w=4u     l=0.4u
+XPPR1 pr0        az         pr1        vin        sg13_hv_pmos w=4u     l=0.4u
+XPPR2 pr1        cmp        vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNPR0 pre        armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNPR1 pre        az         gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNPR2 pre        cmp        gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* cascode bias
+XPZB0 vcas       pb         zsup       vin        sg13_hv_pmos w=4u     l=1u                $ 5 uA
+XNZC0 vcas       vcas       gnd        gnd        sg13_hv_nmos w=1u     l=1u                $ drain near 0.2 V
+
+* common-gate sense, threshold set by 20 uA in the source resistor
+XPZB1 c1         pb         zsup       vin        sg13_hv_pmos w=16u    l=1u     ng=2       $ 20 uA
+XNZC  c1         vcas       drain      gnd        sg13_hv_nmos w=8u     l=0.45u             $ keeps c1 swing off the sense drain
+XNZM  drain      hold       src        gnd        sg13_hv_nmos w=40u    l=1u     ng=4       $ weak inversion at 20 uA
+XCZH  hold       gnd                              cap_cmim     w=40u    l=40u               $ 2.4 pF against switch charge
+XNZH  c1         az         hold       gnd        sg13_hv_nmos w=1u     l=0.45u             $ pair passes the mid-supply hold level at ss_cold
+XPZH  c1         az_b       hold       vin        sg13_hv_pmos w=2u     l=0.4u
+XNZG  src        src_gnd    gnd        gnd        sg13_hv_nmos w=10u    l=0.45u             $ matches XNZL
+XRZ   src        src_r      gnd                   rppd         w=3.5u   l=0.5u              $ 1.1 mV, opens above zero at ss_cold
+XNZL  src_r      cmp        lx         gnd        sg13_hv_nmos w=10u    l=0.45u
+XNZP  c1         pre        gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* second stage
+XPZB5 c2         pb         zsup       vin        sg13_hv_pmos w=4u     l=1u                $ 5 uA
+XNZ2  c2         c1         gnd        gnd        sg13_hv_nmos w=4u     l=0.45u             $ trips below the hold level
+XNZ3  c2         armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNZ4  c1         armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+XPZO0 lx_negb    c2         vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNZO0 lx_negb    c2         gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XPZO1 lx_neg     lx_negb    vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNZO1 lx_neg     lx_negb    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+.ends power_stage

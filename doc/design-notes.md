@@ -22,6 +22,18 @@ The count compared equal to `hold_cycles`. When the pin changed downward during 
 
 The first cut of the release register sampled the first synchroniser stage, so that release fell within two cycles of en falling. That stage can be metastable. The register now samples the second stage, and release falls on the third clock edge after en falls.
 
+### 1.5 Pass-gate drive at 1.6 V
+
+The first amplifier drove the pass gate through a PMOS source follower. At ss, -20 C and 1.6 V the follower's shift left the pass only 0.8 V of drive, and the scratch loop run pinned o1 at its lower rail with vout at 1.106 V for a 1 mA load and collapsed at 15 mA. The amplifier was rebuilt as a folded cascode whose output is the pass gate itself, so the drive reaches vin less 0.2 V. The same run then held vout within 2 mV from 0 to 15 mA at all three corners, with at least 53 degrees of phase margin.
+
+### 1.6 Operating point of the whole circuit
+
+The operating point of the whole circuit failed in ngspice's gmin and source stepping, and its transient fallback either stopped on "timestep too small" or left nodes at NaN. The power stage's sample-and-hold node is floating in DC, and a bisection showed the failure only with the comparator driving the power stage's request gate. A 1 Gohm shunt on every node (`rshunt=1e9`) with a larger DC iteration limit (`itl1=1000`) made the operating point converge directly at all three corners, and both are set for every simulation in the configuration. A 100 Mohm shunt also converged but moved vout by 7 mV in the scratch loop run, so the larger value was kept.
+
+### 1.7 Supply resonance
+
+The 200 pF input decoupling capacitor rang with the bench's 1 nH supply wire near 360 MHz, and the ring held ngspice's time step near 0.3 ns between switch edges. A 2 ohm rppd resistor in series with the capacitor damps it. A 2 us run at tt with switching took 27 s of CPU instead of 49 s.
+
 ## 2 Attempts at missed rows
 
 None recorded yet.
