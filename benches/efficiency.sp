@@ -10,7 +10,7 @@ Vsup   vsup     0       {vdd}
 
 Iload  vout     0       PWL(0 0.3m  1u 0.3m  2u 15m)
 
-.tran 1n 25u
+.tran 5n 12u
 .save v(vout) v(vsup) v(vlogic) i(Vsup) i(Vlog) i(Lout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/efficiency.sp

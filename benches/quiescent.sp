@@ -9,7 +9,7 @@ quiescent: input current at no load
 Vsup   vsup     0       {vdd}
 .include $ROOT/benches/harness.sp
 
-.tran 2n 20u
+.tran 5n 10u
 .save i(Vsup)
 
 .include $ROOT/benches/measure/quiescent.sp

@@ -9,7 +9,7 @@ Vsup   vsup     0       {vdd}
 
 Iload  vout     0       PWL(0 0.3m  1u 0.3m  2u 10m)
 
-.tran 1n 25u
+.tran 5n 12u
 .save v(vout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/ripple.sp

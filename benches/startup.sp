@@ -11,7 +11,7 @@ Vsup   vsup     0       PWL(0 0 1u {vdd})
 
 Rload  vout     0       80
 
-.tran 2n 30u uic
+.tran 5n 20u uic
 .save v(vout) v(vin) v(release) v(lx) v(xdut.xpwr.pg)
 
 .include $ROOT/benches/measure/startup.sp

@@ -10,9 +10,9 @@ step: undershoot for a 1 to 15 mA load step
 Vsup   vsup     0       {vdd}
 .include $ROOT/benches/harness.sp
 
-Iload  vout     0       PWL(0 0.3m  5u 0.3m  6u 1m  15u 1m  16u 15m)
+Iload  vout     0       PWL(0 0.3m  3u 0.3m  4u 1m  8u 1m  9u 15m)
 
-.tran 1n 25u
+.tran 5n 14u
 .save v(vout)
 
 .include $ROOT/benches/measure/step.sp

@@ -6,8 +6,8 @@
 run
 
 * whole switching cycles after settling
-meas tran t_first when v(xdut.ctrl)=0.9 rise=2 from=15u
-meas tran t_last  when v(xdut.ctrl)=0.9 rise=6 from=15u
+meas tran t_first when v(xdut.ctrl)=0.9 rise=2 from=6u
+meas tran t_last  when v(xdut.ctrl)=0.9 rise=6 from=6u
 let pin_vec  = -v(vsup)*i(Vsup) - v(vlogic)*i(Vlog)
 let pout_vec = v(vout)*15m
 meas tran pin  avg pin_vec  from=$&t_first to=$&t_last

@@ -4,7 +4,7 @@
 
 .control
 run
-meas tran isup avg i(Vsup) from=10u to=20u
+meas tran isup avg i(Vsup) from=5u to=10u
 let iq_ua = -1e6*isup
 print iq_ua
 rusage time

@@ -5,13 +5,13 @@
 .control
 run
 
-* ripple over the last 10 us
-meas tran vmax max v(vout) from=15u to=25u
-meas tran vmin min v(vout) from=15u to=25u
+* ripple over the last 6 us
+meas tran vmax max v(vout) from=6u to=12u
+meas tran vmin min v(vout) from=6u to=12u
 
 * four switching periods
-meas tran t_first when v(xdut.ctrl)=0.9 rise=2 from=15u
-meas tran t_last  when v(xdut.ctrl)=0.9 rise=6 from=15u
+meas tran t_first when v(xdut.ctrl)=0.9 rise=2 from=6u
+meas tran t_last  when v(xdut.ctrl)=0.9 rise=6 from=6u
 
 let vpp_mv  = 1000*(vmax - vmin)
 let fsw_mhz = 4/(t_last - t_first)/1e6

@@ -28,7 +28,7 @@ The first amplifier drove the pass gate through a PMOS source follower. At ss, -
 
 ### 1.6 Operating point of the whole circuit
 
-The operating point of the whole circuit failed in ngspice's gmin and source stepping, and its transient fallback either stopped on "timestep too small" or left nodes at NaN. The power stage's sample-and-hold node is floating in DC, and a bisection showed the failure only with the comparator driving the power stage's request gate. A 1 Gohm shunt on every node (`rshunt=1e9`) with a larger DC iteration limit (`itl1=1000`) made the operating point converge directly at all three corners, and both are set for every simulation in the configuration. A 100 Mohm shunt also converged but moved vout by 7 mV in the scratch loop run, so the larger value was kept.
+The operating point of the whole circuit failed in ngspice's gmin and source stepping, and its transient fallback either stopped on "timestep too small" or left nodes at NaN. The power stage's sample-and-hold node is floating in DC, and a bisection showed the failure only with the comparator driving the power stage's request gate. A 1 Gohm shunt on every node (`rshunt=1e9`) with a larger DC iteration limit (`itl1=1000`) made the operating point converge directly at all three corners, and both are set for every simulation in the configuration. A 100 Mohm shunt also converged, but in the scratch loop run at tt it moved vout from 1.2008 V to 1.2090 V, where 1 Gohm moves it to 1.2016 V.
 
 ### 1.7 Supply resonance
 
