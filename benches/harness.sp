@@ -1,8 +1,8 @@
 * ==============================================================================
 * harness.sp    Shared whole-circuit test fixture
 * ==============================================================================
-* The deck supplies vsup (Vsup) and the load, and sets .param hold before
-* this file is included.
+* The deck supplies vsup (Vsup) and the load setting (Vset, amperes as volts),
+* and sets .param hold before this file is included.
 
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/ota.sp
@@ -22,7 +22,10 @@ Lsup   vsup_r   vin     1n
 Vlog   vlogic   0       {vlogic}
 Vref   vref_src 0       0.5
 Rref   vref_src vref    1k
-Iref   iref     0       5u
+* Reference and load sinks fade out below a few hundred millivolts, as real
+* ones do. Ideal sinks drove nodes far negative while the operating point was
+* sought and left the solver with NaN.
+Biref  iref     0       I = 5u*(1 + tanh((v(iref) - 0.1)/0.03))/2
 Rrefi  iref     0       10meg
 
 * clock and sequencer
@@ -41,3 +44,4 @@ Rout   lmid     vout    6.91
 
 * domain load
 XCL    vout     0       cap_cmim w=577u l=577u
+Bload  vout     0       I = v(load_set)*(1 + tanh((v(vout) - 0.3)/0.05))/2

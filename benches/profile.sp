@@ -4,14 +4,14 @@ profile: whole circuit through the 0.3 to 15 mA load profile
 * ==============================================================================
 
 .param hold=0
-Vsup   vsup     0       {vdd}
+Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
 
 * load plateaus of 20 us, 1 us edges
-Iload  vout     0       PWL(0 0.3m  20u 0.3m  21u 1m  40u 1m  41u 3m  60u 3m
+Vset   load_set 0       PWL(0 0.3m  20u 0.3m  21u 1m  40u 1m  41u 3m  60u 3m
 +                           61u 10m  80u 10m  81u 15m  100u 15m)
 
-.tran 5n 100u
+.tran 5n 100u 0 1n uic
 .save v(vout) v(lx) i(Lout) i(Vsup) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/profile.sp

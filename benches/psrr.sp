@@ -3,10 +3,10 @@ psrr: supply rejection at 100 kHz, 0.3 mA, switch idle
 * psrr.sp    Supply rejection at 100 kHz
 * ==============================================================================
 
-.param hold=0
 Vsup   vsup     0       dc {vdd} ac 1
-.include $ROOT/benches/harness.sp
+.include $ROOT/benches/idle_fixture.sp
 
+Vfb    fb_div   fb_amp  0
 Iload  vout     0       0.3m
 
 .include $ROOT/benches/measure/psrr.sp

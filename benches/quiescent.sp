@@ -6,10 +6,12 @@ quiescent: input current at no load
 * into a transient one.
 
 .param hold=0
-Vsup   vsup     0       {vdd}
+Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
 
-.tran 5n 10u
+Vset   load_set 0       0
+
+.tran 5n 10u 0 1n uic
 .save i(Vsup)
 
 .include $ROOT/benches/measure/quiescent.sp

@@ -10,8 +10,9 @@ Vsup   vsup     0       PWL(0 0 1u {vdd})
 .include $ROOT/benches/harness.sp
 
 Rload  vout     0       80
+Vset   load_set 0       0
 
-.tran 5n 20u uic
+.tran 5n 20u 0 1n uic
 .save v(vout) v(vin) v(release) v(lx) v(xdut.xpwr.pg)
 
 .include $ROOT/benches/measure/startup.sp

@@ -7,12 +7,12 @@ step: undershoot for a 1 to 15 mA load step
 * at the operating point.
 
 .param hold=0
-Vsup   vsup     0       {vdd}
+Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
 
-Iload  vout     0       PWL(0 0.3m  3u 0.3m  4u 1m  8u 1m  9u 15m)
+Vset   load_set 0       PWL(0 0.3m  3u 0.3m  4u 1m  8u 1m  9u 15m)
 
-.tran 5n 14u
+.tran 5n 14u 0 1n uic
 .save v(vout)
 
 .include $ROOT/benches/measure/step.sp

@@ -32,6 +32,7 @@ XWLX   lx     gnd cparasitic c=300f
 XWGP   gate_p gnd cparasitic c=100f
 XWVS   vsense gnd cparasitic c=50f
 XWSN   sense  gnd cparasitic c=30f
+XWIP   in_p   gnd cparasitic c=30f
 XWFB   fb     gnd cparasitic c=20f
 XWCT   ctrl   gnd cparasitic c=30f
 
