@@ -8,19 +8,19 @@ measure_profile: worst plateau first, 8 mV low at 0.3 mA
 * expect share_15_pct  80   0.5
 
 * output plateaus
-Vout   vout     0       PWL(0 1.15  14.5u 1.15  14.9u 1.192  30u 1.192
-+                           30.5u 1.15  44.5u 1.15  44.9u 1.202  60u 1.202
-+                           60.5u 1.15  74.5u 1.15  74.9u 1.197  90u 1.197
-+                           90.5u 1.15  104.5u 1.15  104.9u 1.2045  120u 1.2045
-+                           120.5u 1.15  134.5u 1.15  134.9u 1.195  150u 1.195)
+Vout   vout     0       PWL(0 1.15  9.5u 1.15  9.9u 1.192  20u 1.192
++                           20.5u 1.15  29.5u 1.15  29.9u 1.202  40u 1.202
++                           40.5u 1.15  49.5u 1.15  49.9u 1.197  60u 1.197
++                           60.5u 1.15  69.5u 1.15  69.9u 1.2045  80u 1.2045
++                           80.5u 1.15  89.5u 1.15  89.9u 1.195  100u 1.195)
 
 * inductor
 Lout   lx       0       22u
-Ilx    0        lx      PWL(0 3m  134.5u 3m  134.9u 12m)
+Ilx    0        lx      PWL(0 3m  89.5u 3m  89.9u 12m)
 * ngspice reads a zero pulse width as TSTOP, so the triangles get a 1 ns top.
 Ilrip  0        lx      PULSE(-3m 3m 0 0.4995u 0.4995u 1n 1u)
 
-.tran 10n 150u
+.tran 10n 100u
 .save v(vout) i(Lout)
 
 .include $ROOT/benches/measure/profile.sp

@@ -8,19 +8,19 @@ measure_profile_worst_last: worst plateau last, 9 mV high at 15 mA
 * expect share_15_pct  80   0.5
 
 * output plateaus
-Vout   vout     0       PWL(0 1.15  14.5u 1.15  14.9u 1.196  30u 1.196
-+                           30.5u 1.15  44.5u 1.15  44.9u 1.203  60u 1.203
-+                           60.5u 1.15  74.5u 1.15  74.9u 1.1985  90u 1.1985
-+                           90.5u 1.15  104.5u 1.15  104.9u 1.205  120u 1.205
-+                           120.5u 1.15  134.5u 1.15  134.9u 1.209  150u 1.209)
+Vout   vout     0       PWL(0 1.15  9.5u 1.15  9.9u 1.196  20u 1.196
++                           20.5u 1.15  29.5u 1.15  29.9u 1.203  40u 1.203
++                           40.5u 1.15  49.5u 1.15  49.9u 1.1985  60u 1.1985
++                           60.5u 1.15  69.5u 1.15  69.9u 1.205  80u 1.205
++                           80.5u 1.15  89.5u 1.15  89.9u 1.209  100u 1.209)
 
 * inductor
 Lout   lx       0       22u
-Ilx    0        lx      PWL(0 3m  134.5u 3m  134.9u 12m)
+Ilx    0        lx      PWL(0 3m  89.5u 3m  89.9u 12m)
 * ngspice reads a zero pulse width as TSTOP, so the triangles get a 1 ns top.
 Ilrip  0        lx      PULSE(-3m 3m 0 0.4995u 0.4995u 1n 1u)
 
-.tran 10n 150u
+.tran 10n 100u
 .save v(vout) i(Lout)
 
 .include $ROOT/benches/measure/profile.sp

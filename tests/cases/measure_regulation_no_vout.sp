@@ -4,14 +4,14 @@ measure_regulation_no_vout: output node named vo instead of vout
 * ==============================================================================
 * fails  error_mv
 
-Vout   vo       0       PWL(0 1.15  7.5u 1.15  7.9u 1.194  9u 1.194
-+                           9.5u 1.198  10u 1.194  10.5u 1.19  11u 1.194
-+                           12u 1.194  12.5u 1.19475  13u 1.194  13.5u 1.19325
-+                           14u 1.194  15u 1.194  15.5u 1.15  22.5u 1.15
-+                           22.9u 1.203  30u 1.203  30.5u 1.15  37.5u 1.15
-+                           37.9u 1.196  45u 1.196)
+Vout   vo       0       PWL(0 1.15  4.5u 1.15  4.9u 1.194  5.5u 1.194
++                           6u 1.198  6.5u 1.194  7u 1.19  7.5u 1.194
++                           8u 1.194  8.5u 1.19475  9u 1.194  9.5u 1.19325
++                           10u 1.194  10.5u 1.15  14.5u 1.15  14.9u 1.203
++                           20u 1.203  20.5u 1.15  24.5u 1.15  24.9u 1.196
++                           30u 1.196)
 
-.tran 10n 45u
+.tran 10n 30u
 .save v(vo)
 
 .include $ROOT/benches/measure/regulation.sp

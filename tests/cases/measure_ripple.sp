@@ -12,11 +12,11 @@ Vctrl  ctrl     ref     PULSE(0 1.8 0.2u 10n 10n 0.39u 0.8u)
 XDUT   0        ripple_stub
 
 * output with a spike and a dip before the window
-Vbase  vbase    0       PWL(0 1.2  10u 1.2  10.5u 1.3  11u 1.2  12u 1.1  13u 1.2)
+Vbase  vbase    0       PWL(0 1.2  2u 1.2  2.5u 1.3  3u 1.2  4u 1.1  5u 1.2)
 * ngspice reads a zero pulse width as TSTOP, so the triangles get a 1 ns top.
-Vrip   vout     vbase   PULSE(-20m 20m 15u 0.3995u 0.3995u 1n 0.8u)
+Vrip   vout     vbase   PULSE(-20m 20m 6u 0.3995u 0.3995u 1n 0.8u)
 
-.tran 1n 25u
+.tran 1n 12u
 .save v(vout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/ripple.sp

@@ -11,10 +11,10 @@ Vctrl  ctrl     ref     0.5
 .ends
 XDUT   0        ripple_stub
 
-Vbase  vbase    0       PWL(0 1.2  10u 1.2  10.5u 1.3  11u 1.2  12u 1.1  13u 1.2)
-Vrip   vout     vbase   PULSE(-20m 20m 15u 0.3995u 0.3995u 1n 0.8u)
+Vbase  vbase    0       PWL(0 1.2  2u 1.2  2.5u 1.3  3u 1.2  4u 1.1  5u 1.2)
+Vrip   vout     vbase   PULSE(-20m 20m 6u 0.3995u 0.3995u 1n 0.8u)
 
-.tran 1n 25u
+.tran 1n 12u
 .save v(vout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/ripple.sp
