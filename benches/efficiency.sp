@@ -2,6 +2,7 @@ efficiency: power efficiency and inductor share at 15 mA
 * ==============================================================================
 * efficiency.sp    Efficiency and inductor share at 15 mA
 * ==============================================================================
+* CPU time at tt: 256 s (signoff sim, one thread, 8-core machine)
 * Input power counts the input supply and the logic rail.
 
 .param hold=0

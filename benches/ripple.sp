@@ -2,6 +2,7 @@ ripple: steady output ripple at 10 mA
 * ==============================================================================
 * ripple.sp    Output ripple and switching frequency at 10 mA
 * ==============================================================================
+* CPU time at tt: 263 s (signoff sim, one thread, 8-core machine)
 
 .param hold=0
 Vsup   vsup     0       PWL(0 0  1u {vdd})

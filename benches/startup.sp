@@ -2,6 +2,7 @@ startup: power-up with enable high and 80 ohm load
 * ==============================================================================
 * startup.sp    Power-up through the soft-start hold
 * ==============================================================================
+* CPU time at tt: 384 s (signoff sim, one thread, 8-core machine)
 * vin ramps in 1 us with en high. The settling time runs from the end of the
 * ramp to the last entry of vout into 1.2 V +- 48 mV.
 

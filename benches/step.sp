@@ -2,6 +2,7 @@ step: undershoot for a 1 to 15 mA load step
 * ==============================================================================
 * step.sp    Load step from idle at 1 mA to 15 mA
 * ==============================================================================
+* CPU time at tt: 185 s (signoff sim, one thread, 8-core machine)
 * The load starts at 0.3 mA, where the switch is idle, and rises to 1 mA
 * first. Starting at 1 mA would put the comparator inside its hysteresis band
 * at the operating point.

@@ -24,12 +24,12 @@ The plan was read against the specification before design work. The table below 
    * - 2
      - A vin-referenced diode mirrored 1:250 to the pass carries 0.44 uA at no load, which puts the pass-gate pole inside the loop.
      - high
-     - The pass gate is driven by a PMOS source follower biased at a fixed 10 uA, so its pole does not depend on load.
-     - ``loop`` at 0, 2 and 15 mA at every corner, ``ota_pole``
+     - The pass gate is the output of a folded-cascode amplifier with a Miller capacitor from vout, so no mirror sits between the amplifier and the pass and the pass-gate node is the dominant pole.
+     - ``loop`` at 0, 2 and 15 mA at every corner
    * - 3
      - Ripple and undershoot are set by the linear stage's output conductance, not by the 500 pF, and reach about 0.2 V with a pass in moderate inversion.
      - high
-     - Open in the first cut. The gate coupling capacitors that would raise the output conductance cut the phase margin (design notes 1.2). Ripple and undershoot stay pending with their figures.
+     - Open in the first cut. The Miller capacitor couples the pass gate to vout, but the output conductance at the switching frequency is still far below 50 mS (design notes 2.1). Ripple and undershoot stay pending with their figures.
      - ``ripple`` at every corner and in mismatch, ``step``, ``class_ab_gout``
    * - 4
      - The efficiency budget was taken at 5 MHz without the standing current and Miller charge, and understated the losses.
@@ -81,7 +81,7 @@ The cases below were found by reading the plan. Each was checked on the first cu
      - ``ripple``
    * - 2
      - The plan's pass-gate pole was miscalculated, and a 1:60 mirror would leave no loop gain at 100 kHz.
-     - Holds for the plan. The source-follower driver of finding 2 replaces the mirror.
+     - Holds for the plan. The folded-cascode driver of finding 2 replaces the mirror.
      - ``loop``, ``psrr``
    * - 3
      - No row checks that the switch stays off during the soft-start hold.

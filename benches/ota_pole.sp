@@ -1,0 +1,44 @@
+ota_pole: pass-gate pole of the error amplifier
+* ==============================================================================
+* ota_pole.sp    Pass-gate pole with the loop opened at the divider tap
+* ==============================================================================
+* The pass gate is the amplifier's output and carries the pass's gate
+* capacitance and the Miller capacitor. The pole is taken where the gain from
+* fb to the pass gate has fallen 3 dB from its 1 kHz value.
+
+.param iload=0
+.include $ROOT/ip/bias.sp
+.include $ROOT/ip/ota.sp
+.include $ROOT/ip/class_ab.sp
+.include $ROOT/ip/divider.sp
+
+Vsup   vin      0       {vdd}
+Vref   vref_src 0       0.5
+Rref   vref_src vref    1k
+Iref   iref     0       5u
+Rrefi  iref     0       10meg
+
+XBIAS  vin 0 iref nb                             bias
+XOTA   vin 0 iref nb vref fb_amp vout gate_p gate_n ota
+XOUT   vin 0 gate_p gate_n vout vsense           class_ab
+XDIV   vout fb_div 0                             divider
+Vsense vsense   vout    0
+XCL    vout     0       cap_cmim w=577u l=577u
+Iload  vout     0       {iload}
+
+* loop break
+Lbreak fb_div   fb_amp  1k
+Cinj   fb_amp   inj     1
+Vinj   inj      0       dc 0 ac 1
+
+.control
+op
+ac dec 40 10 100meg
+let gate_gain = vdb(gate_p) - vdb(fb_amp)
+meas ac gain_low find gate_gain at=10
+let gain_corner = gain_low - 3
+meas ac pole_hz when gate_gain=gain_corner fall=1
+let pole_khz = pole_hz/1000
+print pole_khz
+.endc
+.end

@@ -19,7 +19,41 @@ bioradio-hybrid-supply is a linear-assisted 1.2 V supply macro for the radio of 
 
 ## 1 Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/hybrid.toml` in a clean clone of commit 940717f on this 8-core machine, on schematics with the kit's junction areas and estimated wire loads. Rows marked open are on the pending list, `signoff/pending`, with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Mean output error, 0 to 15 mA, 1.6 and 2.0 V | 48 mV | 7.96 mV | 6.97 mV | 10.06 mV | met |
+| Mean output error, 8 mismatch samples at tt | 48 mV | 38.6 mV worst | | | met |
+| Ripple at 10 mA | 40 mV | 287.8 mV | 247.0 mV | 348.6 mV | open |
+| Ripple at 10 mA, 8 mismatch samples at tt | 40 mV | 302.9 mV worst | | | open |
+| Efficiency at 15 mA, 1.8 V | 72 % | 84.5 % | 84.4 % | 84.4 % | met |
+| Inductor share of 15 mA, 1.8 V | 80 % | 86.7 % | 86.5 % | 87.0 % | met |
+| Undershoot, 1 to 15 mA step | 80 mV | 158.6 mV | 143.4 mV | 177.5 mV | open |
+| Supply rejection at 100 kHz | 24 dB | no operating point | | | open |
+| Quiescent current, 1.8 V | 600 uA | 134.9 uA | | | met |
+| Loop phase and gain margin | 45 deg, 10 dB | no operating point | | | open |
+| Start-up settling, 80 ohm | 20 us | not settled | 18.95 us | not settled | open |
+| Switch gate drop during the hold (project row) | 0.3 V | 0.130 V | 0.153 V | 0.104 V | met |
+| No-load output after a 0.2 mA pulse (project row) | 2 mV | 1.41 mV | 1.01 mV | 1.83 mV | met |
+| Load profile 0.3 to 15 mA, worst plateau | 48 mV | 2.22 mV | | | met |
+| Sequencer testbench failures and unknown outputs | 0 | 0 and 0 | | | met |
+| Model switching frequency, sequencer flow | | not built | | | open |
+
+At 10 mA the loop switches at 3.05 MHz at tt (2.27 MHz at ss_cold, 3.52 MHz at ff_hot). In the profile the inductor carries 86.6 % of the 15 mA load at tt.
+
+The table below gives the CPU time of each bench at tt, measured with `signoff sim` while other runs shared the machine. One ngspice run uses one thread. The whole `make test` took about 41 minutes of wall time in the run above, of which 2389 s were the sign-off's simulations.
+
+| Bench | Simulated time | CPU at tt |
+|---|---|---|
+| regulation | 30 us | 590 s |
+| ripple | 12 us | 263 s |
+| efficiency | 12 us | 256 s |
+| step | 14 us | 185 s |
+| startup | 20 us | 384 s |
+| quiescent | 10 us | 42 s |
+| profile | 100 us | 1198 s |
+| psrr, loop | AC | under 10 s |
 
 ## 2 Use
 

@@ -34,6 +34,23 @@ The operating point of the whole circuit failed in ngspice's gmin and source ste
 
 The 200 pF input decoupling capacitor rang with the bench's 1 nH supply wire near 360 MHz, and the ring held ngspice's time step near 0.3 ns between switch edges. A 2 ohm rppd resistor in series with the capacitor damps it. A 2 us run at tt with switching took 27 s of CPU instead of 49 s.
 
+### 1.8 Operating point with the power stage
+
+Even with the shunt, the operating point of any circuit that contains the power stage together with the regulator stayed fragile: it converged at some corners and supplies and not at others, and small changes elsewhere moved the result. Removing any one section of the power stage made it converge, so no single device is at fault. Ideal reference and load sinks were replaced by sinks that fade out below a few hundred millivolts, which did not help, and node sets for every logic node of the power stage did not help either. Whole-circuit transients therefore start from a power-up (vin ramped from 0 in 1 us, `uic`) instead of an operating point. The AC benches (`psrr`, `loop`) still need an operating point with the power stage held idle, and it does not converge, so both rows stay pending. Without the power stage the same fixture gives 11.4 dB of rejection at 100 kHz and 53 to 89 degrees of phase margin at tt.
+
+### 1.9 Time step collapse at the comparator's turn-off
+
+Transients stopped with "timestep too small" (reported at the supply node) every time the comparator turned off. The last accepted point showed the decision node in_p falling by 100 to 170 mV over a 3 to 5 ns step, after which no smaller step converged. A 30 fF wire load on in_p alone did not cure it. Capping the largest time step at 1 ns did, in the ripple, regulation, efficiency, step and startup benches at tt.
+
 ## 2 Attempts at missed rows
 
-None recorded yet.
+### 2.1 Ripple and undershoot
+
+Both rows are set by the output conductance of the linear stage above the loop band, because the comparator trips on the linear current, which only moves as vout moves.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | First cut: folded-cascode amplifier, 10 pF Miller capacitor from vout to the pass gate, 10 uA tail | 250 mV peak to peak at 10 mA, inductor current 5.5 to 10 mA, near 1.7 MHz (scratch run of the ripple load at tt) |
+| 2 | 30 pF Miller capacitor with a 30 uA tail, to couple the pass gate more tightly to vout at the same loop bandwidth | about 200 mV peak to peak, inductor current 5.5 to 10.4 mA (same scratch run) |
+
+The `class_ab_gout` block bench gives the linear stage's own output conductance at 5 MHz as 7.8, 12.3 and 19.1 mS at 0.5, 1 and 2 mA at tt, against the 50 mS that the ripple budget needs. The committed first cut (attempt 1) gives 287.8 mV at 3.05 MHz in the ripple bench and 158.6 mV of undershoot in the step bench at tt. The plan's remedy, an adaptive standing current of about 0.7 mA in both output devices with each gate coupled to vout, is the next attempt.
