@@ -54,3 +54,7 @@ Both rows are set by the output conductance of the linear stage above the loop b
 | 2 | 30 pF Miller capacitor with a 30 uA tail, to couple the pass gate more tightly to vout at the same loop bandwidth | about 200 mV peak to peak, inductor current 5.5 to 10.4 mA (same scratch run) |
 
 The `class_ab_gout` block bench gives the linear stage's own output conductance at 5 MHz as 7.8, 12.3 and 19.1 mS at 0.5, 1 and 2 mA at tt, against the 50 mS that the ripple budget needs. The committed first cut (attempt 1) gives 287.8 mV at 3.05 MHz in the ripple bench and 158.6 mV of undershoot in the step bench at tt. The plan's remedy, an adaptive standing current of about 0.7 mA in both output devices with each gate coupled to vout, is the next attempt.
+
+## 3 Crossing runs
+
+The level shifter's block bench (`level_shifter_levels`, driven by the sequencer RTL with a hold of 4 cycles) was run at its worst crossing, ss at -20 C with vin at 2.0 V and the logic rail at 1.08 V (`signoff sim signoff/hybrid.toml level_shifter_levels --corner ss_cold --at vdd=2.0`). The output stayed below 0.039 V while its input was low, through the vin ramp too, and switched with delays of 3.56 ns rising and 1.93 ns falling. The other crossings of the specification have not been run yet.
