@@ -7,22 +7,8 @@ class_ab_gout: output conductance of the linear stage
 * (--at iload=...).
 
 .param iload=1m
-.include $ROOT/ip/bias.sp
-.include $ROOT/ip/ota.sp
-.include $ROOT/ip/class_ab.sp
-.include $ROOT/ip/divider.sp
-
-Vsup   vin      0       {vdd}
-Vref   vref_src 0       0.5
-Rref   vref_src vref    1k
-Iref   iref     0       5u
-Rrefi  iref     0       10meg
-
-XBIAS  vin 0 iref nb                         bias
-XOTA   vin 0 iref nb vref fb vout gate_p gate_n ota
-XOUT   vin 0 gate_p gate_n vout vsense       class_ab
-XDIV   vout fb 0                             divider
-Vsense vsense   vout    0
+.include $ROOT/benches/linear_fixture.sp
+Vfb    fb_div   fb_amp  0
 
 * load and test current
 Iload  vout     0       dc {iload} ac 1

@@ -7,22 +7,8 @@ ota_pole: pass-gate pole of the error amplifier
 * fb to the pass gate has fallen 3 dB from its 1 kHz value.
 
 .param iload=0
-.include $ROOT/ip/bias.sp
-.include $ROOT/ip/ota.sp
-.include $ROOT/ip/class_ab.sp
-.include $ROOT/ip/divider.sp
+.include $ROOT/benches/linear_fixture.sp
 
-Vsup   vin      0       {vdd}
-Vref   vref_src 0       0.5
-Rref   vref_src vref    1k
-Iref   iref     0       5u
-Rrefi  iref     0       10meg
-
-XBIAS  vin 0 iref nb                             bias
-XOTA   vin 0 iref nb vref fb_amp vout gate_p gate_n ota
-XOUT   vin 0 gate_p gate_n vout vsense           class_ab
-XDIV   vout fb_div 0                             divider
-Vsense vsense   vout    0
 XCL    vout     0       cap_cmim w=577u l=577u
 Iload  vout     0       {iload}
 

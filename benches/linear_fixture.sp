@@ -1,0 +1,22 @@
+* ==============================================================================
+* linear_fixture.sp    Linear regulator alone, for block benches
+* ==============================================================================
+* The deck joins or breaks the divider tap (fb_div) and the amplifier input
+* (fb_amp), and adds its own load.
+
+.include $ROOT/ip/bias.sp
+.include $ROOT/ip/ota.sp
+.include $ROOT/ip/class_ab.sp
+.include $ROOT/ip/divider.sp
+
+Vsup   vin      0       {vdd}
+Vref   vref_src 0       0.5
+Rref   vref_src vref    1k
+Iref   iref     0       5u
+Rrefi  iref     0       10meg
+
+XBIAS  vin 0 iref nb                             bias
+XOTA   vin 0 iref nb vref fb_amp vout gate_p gate_n ota
+XOUT   vin 0 gate_p gate_n vout vsense           class_ab
+XDIV   vout fb_div 0                             divider
+Vsense vsense   vout    0
