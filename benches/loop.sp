@@ -2,6 +2,7 @@ loop: regulation loop gain, switch idle
 * ==============================================================================
 * loop.sp    Loop gain broken at the divider tap
 * ==============================================================================
+* CPU time at tt: 175 s for the three loads, most of it in the operating point search that fails (signoff sim, one thread)
 
 .param iload=0
 Vsup   vsup     0       {vdd}

@@ -53,7 +53,23 @@ The table below gives the CPU time of each bench at tt, measured with `signoff s
 | startup | 20 us | 384 s |
 | quiescent | 10 us | 42 s |
 | profile | 100 us | 1198 s |
-| psrr, loop | AC | under 10 s |
+| psrr | AC | 57 s |
+| loop | AC, three loads | 175 s |
+
+The block benches are run by hand with `signoff sim` and hold no row yet. The table below gives their main figures at tt, each from the named bench.
+
+| Figure | Value | Bench |
+|---|---|---|
+| Comparator trip points (in_n current) | 9.82 uA rising, 2.69 uA falling | `comparator_trip` |
+| Comparator delay, threshold crossing to out | 4.9 ns rising, 5.2 ns falling | `comparator_trip` |
+| Conveyor current gain, 2.5 to 20 uA | 0.997 to 0.999 | `conveyor_gain` |
+| Conveyor x to y offset, worst | 4.0 mV | `conveyor_gain` |
+| Conveyor settling, 2.5 to 10 uA step | 11.4 ns | `conveyor_gain` |
+| Power stage dead times, P off to N on and N off to P on | 1.42 ns and 1.12 ns | `power_stage_loads` |
+| Inductor current when the low-side switch opens, 3 mA load | 0.47 mA | `power_stage_loads` |
+| Linear-stage output conductance at 5 MHz, 0.5, 1 and 2 mA | 7.8, 12.3 and 19.1 mS | `class_ab_gout` |
+| Dominant pole at the pass gate, no load | 19 Hz | `ota_pole` |
+| Level shifter output while its input is low, vin ramp included | 0.031 V | `level_shifter_levels` |
 
 ## 2 Use
 
