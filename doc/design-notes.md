@@ -42,6 +42,10 @@ Even with the shunt, the operating point of any circuit that contains the power 
 
 Transients stopped with "timestep too small" (reported at the supply node) every time the comparator turned off. The last accepted point showed the decision node in_p falling by 100 to 170 mV over a 3 to 5 ns step, after which no smaller step converged. A 30 fF wire load on in_p alone did not cure it. Capping the largest time step at 1 ns did, in the ripple, regulation, efficiency, step and startup benches at tt.
 
+### 1.10 Sink drive of the class-AB stage
+
+A single NMOS follower from the pass gate to the sink gate gave a standing current of several milliamperes at ff, 85 C and 2.0 V, because the sum of the two gate-source drops then leaves both output devices on. The sink gate now sits two gate-source drops below the pass gate, so the sink only conducts once the pass is nearly off. At ss, -20 C and 1.6 V it never conducts, and the stage is then class A with the 50 uA minimum load. This was estimated from the operating points of the scratch loop runs, not from a bench of its own, and the plan's adaptive standing current, which would replace it, is not built yet.
+
 ## 2 Attempts at missed rows
 
 ### 2.1 Ripple and undershoot
