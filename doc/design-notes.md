@@ -44,7 +44,7 @@ Transients stopped with "timestep too small" (reported at the supply node) every
 
 ### 1.10 Sink drive of the class-AB stage
 
-A single NMOS follower from the pass gate to the sink gate gave a standing current of several milliamperes at ff, 85 C and 2.0 V, because the sum of the two gate-source drops then leaves both output devices on. The sink gate now sits two gate-source drops below the pass gate, so the sink only conducts once the pass is nearly off. At ss, -20 C and 1.6 V it never conducts, and the stage is then class A with the 50 uA minimum load. This was estimated from the operating points of the scratch loop runs, not from a bench of its own, and the plan's adaptive standing current, which would replace it, is not built yet.
+A hand estimate showed that a single NMOS follower from the pass gate to the sink gate would leave a standing current of several milliamperes at ff, 85 C and 2.0 V, because the two gate-source drops then overlap. The sink gate therefore sits two gate-source drops below the pass gate, so the sink only conducts once the pass is nearly off. By the same estimate it never conducts at ss, -20 C and 1.6 V, and the stage is then class A with its 50 uA minimum load. Neither version has a bench of its own yet. The plan's adaptive standing current, which would replace this drive, is not built.
 
 ## 2 Attempts at missed rows
 
