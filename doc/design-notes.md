@@ -24,7 +24,7 @@ The first cut of the release register sampled the first synchroniser stage, so t
 
 ### 1.5 Pass-gate drive at 1.6 V
 
-The first amplifier drove the pass gate through a PMOS source follower. At ss, -20 C and 1.6 V the follower's shift left the pass only 0.8 V of drive, and the scratch loop run pinned o1 at its lower rail with vout at 1.106 V for a 1 mA load and collapsed at 15 mA. The amplifier was rebuilt as a folded cascode whose output is the pass gate itself, so the drive reaches vin less 0.2 V. The same run then held vout within 2 mV from 0 to 15 mA at all three corners, with at least 53 degrees of phase margin.
+The first amplifier drove the pass gate through a PMOS source follower. At ss, -20 C and 1.6 V the follower's shift left the pass only 0.8 V of drive, and the scratch loop run pinned o1 at its lower rail with vout at 1.106 V for a 1 mA load and collapsed at 15 mA. The amplifier was rebuilt as a folded cascode whose output is the pass gate itself, so the drive reaches vin less 0.2 V. The same run then held vout within 2 mV from 0 to 15 mA at all three corners, with at least 52 degrees of phase margin.
 
 ### 1.6 Operating point of the whole circuit
 
