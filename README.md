@@ -19,7 +19,7 @@ bioradio-hybrid-supply is a linear-assisted 1.2 V supply macro for the radio of 
 
 ## 1 Results
 
-The figures below come from one `signoff run signoff/hybrid.toml` in a clean clone of commit 940717f on this 8-core machine, on schematics with the kit's junction areas and estimated wire loads. Rows marked open are on the pending list, `signoff/pending`, with their reasons.
+The figures below come from `signoff run signoff/hybrid.toml` in clean clones of commits 940717f and 93751b8 (same figures in both) on this 8-core machine, on schematics with the kit's junction areas and estimated wire loads. Rows marked open are on the pending list, `signoff/pending`, with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The figures below come from one `signoff run signoff/hybrid.toml` in a clean clo
 
 At 10 mA the loop switches at 3.05 MHz at tt (2.27 MHz at ss_cold, 3.52 MHz at ff_hot). In the profile the inductor carries 86.6 % of the 15 mA load at tt.
 
-The table below gives the CPU time of each bench at tt, measured with `signoff sim` while other runs shared the machine. One ngspice run uses one thread. The whole `make test` took about 41 minutes of wall time in the run above, of which 2389 s were the sign-off's simulations.
+The table below gives the CPU time of each bench at tt, measured with `signoff sim` while other runs shared the machine. One ngspice run uses one thread. The whole `.ci/run` took 2486 s of wall time in the clone of 93751b8, of which 2484 s were the sign-off's simulations.
 
 | Bench | Simulated time | CPU at tt |
 |---|---|---|
