@@ -23,8 +23,7 @@ Vlog   vlogic   0       {vlogic}
 Vref   vref_src 0       0.5
 Rref   vref_src vref    1k
 * Reference and load sinks fade out below a few hundred millivolts, as real
-* ones do. Ideal sinks drove nodes far negative while the operating point was
-* sought and left the solver with NaN.
+* ones do, so they never pull a node below ground while vin ramps from zero.
 Biref  iref     0       I = 5u*(1 + tanh((v(iref) - 0.1)/0.03))/2
 Rrefi  iref     0       10meg
 
