@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 CONFIGS  = $(wildcard signoff/*.toml)
 
-.PHONY: all tools typ corners mc test clean
+.PHONY: all tools typ corners mc core test clean
 
 all: rtl
 
@@ -44,10 +44,24 @@ mc: tools rtl
 	$(SIGNOFF) sim signoff/hybrid.toml ripple --corner tt --samples 8
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+CORE_GDS    = build/layout/sense_core.gds
+
+core: $(CORE_GDS)
+	$(SIGNOFF) run signoff/core.toml --only drc,lvs,pex
+
+$(CORE_GDS): layout/sense_core.py ip/sense_core.sp ip/class_ab.sp ip/conveyor.sp
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/sense_core.py $@
+
+# ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: tools rtl soft_start_tb check-measures
+test: tools rtl soft_start_tb check-measures $(CORE_GDS)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \
