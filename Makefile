@@ -49,19 +49,25 @@ mc: tools rtl
 
 PYTHON_EXE ?= python3
 CORE_GDS    = build/layout/sense_core.gds
+CORE_NET    = build/extracted/sense_core_merged.spice
 
-core: $(CORE_GDS)
+core: $(CORE_NET)
 	$(SIGNOFF) run signoff/core.toml --only drc,lvs,pex
 
 $(CORE_GDS): layout/sense_core.py ip/sense_core.sp ip/class_ab.sp ip/conveyor.sp
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/sense_core.py $@
 
+# Magic writes each finger as a device; the merged netlist is what benches run.
+$(CORE_NET): $(CORE_GDS) layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml sense_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/sense_core.spice $@
+
 # ------------------------------------------------------------------------------
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: tools rtl soft_start_tb check-measures $(CORE_GDS)
+test: tools rtl soft_start_tb check-measures check-layout $(CORE_NET)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -4,7 +4,10 @@
 
 PYTHON ?= python3
 
-.PHONY: check-measures
+.PHONY: check-measures check-layout
 
 check-measures:
 	$(PYTHON) tests/run_measures.py
+
+check-layout:
+	$(PYTHON) tests/test_merge_fingers.py
