@@ -45,6 +45,9 @@ CASES = {
                    "measure_startup_monotonic.sp",
                    "measure_startup_never_settles.sp",
                    "measure_startup_leaves_band.sp"],
+    "sense":      ["measure_sense.sp",
+                   "measure_sense_worst_low.sp",
+                   "measure_sense_no_output.sp"],
 }
 
 # A case listed here is run and reported, but its failures do not fail the run.
