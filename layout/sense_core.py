@@ -68,7 +68,7 @@ GATE_END   = 180          # gate poly beyond the active
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),
     "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "m3pin": (30, 2),
-    "m3text": (30, 25), "nwell": (31, 0), "tgo": (44, 0),
+    "m3text": (30, 25), "via3": (49, 0), "m4": (50, 0), "nwell": (31, 0), "tgo": (44, 0),
 }
 
 # ------------------------------------------------------------------------------
@@ -195,9 +195,13 @@ def place_tap(draw, kind, net, height, x, y):
 
 
 def route(draw, channels, trunk_x, supplies):
-    """channels: list of (y_low, pins); each pin's net gets a Metal2 track."""
+    """channels: (y_low, pins, edge); each pin's net gets a Metal2 track.
+
+    A channel with an edge lies beyond the trunks: its tracks stop at that edge
+    and cross to the trunks on Metal4, so they never meet the array's tracks.
+    """
     trunks, spans = {}, defaultdict(list)
-    for y_low, pins in channels:
+    for y_low, pins, edge in channels:
         nets = sorted({p[0] for p in pins}, key=lambda n: (n not in supplies, n))
         y = y_low
         for net in nets:
@@ -210,9 +214,18 @@ def route(draw, channels, trunk_x, supplies):
                 draw.box("m1", px - VIA_PAD // 2, centre - VIA_PAD // 2, px + VIA_PAD // 2, centre + VIA_PAD // 2)
                 draw.via("via1", px, centre)
                 xs.append(px)
-            draw.box("m2", min(xs) - VIA_PAD // 2, centre - width // 2, trunk_x[net] + POWER // 2,
-                     centre + width // 2)
-            draw.via("via2", trunk_x[net], centre)
+            end = trunk_x[net] if edge is None else edge
+            draw.box("m2", min(xs + [end]) - VIA_PAD // 2, centre - width // 2,
+                     max(xs + [end]) + VIA_PAD // 2, centre + width // 2)
+            if edge is not None:
+                draw.via("via2", edge, centre)
+                draw.box("m3", edge - 250, centre - VIA_PAD // 2, edge + 250, centre + VIA_PAD // 2)
+                draw.via("via3", edge, centre)
+                draw.box("m4", trunk_x[net] - VIA_PAD // 2, centre - TRACK // 2, edge + VIA_PAD // 2,
+                         centre + TRACK // 2)
+                draw.via("via3", trunk_x[net], centre)
+            else:
+                draw.via("via2", trunk_x[net], centre)
             spans[net].append(centre)
     for net, ys in spans.items():
         half = (POWER if net in supplies else TRACK) // 2
@@ -311,10 +324,13 @@ def piece_width(draw, piece, arg):
     return draw.shapes(cell, "activ")[-1].right
 
 
-def draw_row(draw, pieces, base, centre):
-    """Places one row centred on centre, lower active edge at base; returns its top and right."""
-    total = sum(piece_width(draw, piece, arg) + GAP for piece, arg in pieces) - GAP
-    x, top, wells, segment = centre - total // 2, base, [], None
+def row_width(draw, pieces):
+    return sum(piece_width(draw, piece, arg) + GAP for piece, arg in pieces) - GAP
+
+
+def draw_row(draw, pieces, base, left):
+    """Places one row from left, lower active edge at base; returns its top and right."""
+    x, top, wells, segment = left, base, [], None
     for piece, arg in pieces:
         if piece == "well":
             x += WELL_GAP - GAP if segment is not None else 0
@@ -364,6 +380,22 @@ def draw_passive(draw, device, x, base):
     return base + side + 600, right + 1500
 
 
+def draw_column(draw, rows, left, supplies, channels, centred, edge=None):
+    """Stacks rows from y = 0 with a channel below and above each; returns the right edge."""
+    y, right = 0, left
+    for pieces in rows:
+        up, down = row_nets(pieces)
+        low = len(draw.pins)
+        base = y + channel_height(down, supplies) + GATE_END + STRAP + ROW_MARGIN
+        start = left - row_width(draw, pieces) // 2 if centred else left
+        top, row_right = draw_row(draw, pieces, base, start)
+        channels.append((y + ROW_MARGIN // 2, [p for p in draw.pins[low:] if p[3] == "down"], edge))
+        channels.append((top + ROW_MARGIN, [p for p in draw.pins[low:] if p[3] == "up"], edge))
+        y = top + ROW_MARGIN + channel_height(up, supplies)
+        right = max(right, row_right)
+    return right, y
+
+
 def main(out):
     paths = [os.path.join(ROOT, "ip", f) for f in ("class_ab.sp", "conveyor.sp", "sense_core.sp")]
     subckts = read_subcircuits(paths)
@@ -371,36 +403,36 @@ def main(out):
     ports = subckts[TOP]["ports"]
     supplies = {"vin", "gnd", "vout"}
     array, rows, passives = floorplan(devices)
-
     draw = Drawing()
-    y, channels, right = 0, [], 0
-    for pieces in array + rows:
-        up, down = row_nets(pieces)
-        low = len(draw.pins)
-        base = y + channel_height(down, supplies) + GATE_END + STRAP + ROW_MARGIN
-        top, row_right = draw_row(draw, pieces, base, 0)
-        channels.append((y + ROW_MARGIN // 2, [p for p in draw.pins[low:] if p[3] == "down"]))
-        channels.append((top + ROW_MARGIN, [p for p in draw.pins[low:] if p[3] == "up"]))
-        y = top + ROW_MARGIN + channel_height(up, supplies)
-        right = max(right, row_right)
+    channels = []
 
-    # passives in one row above
-    low, x, top = len(draw.pins), 0, y
-    base = y + channel_height({p for d in passives for p in d["pins"][:2]}, supplies) + ROW_MARGIN
-    for device in passives:
-        high, x = draw_passive(draw, device, x, base)
-        top = max(top, high)
-    channels.append((y + ROW_MARGIN // 2, [p for p in draw.pins[low:] if p[3] == "down"]))
-    channels.append((top + ROW_MARGIN, [p for p in draw.pins[low:] if p[3] == "up"]))
-    right = max(right, x)
+    # unit array centred on x = 0
+    right, _ = draw_column(draw, array, 0, supplies, channels, True)
 
-    # trunks, supplies first, then labels on the ports
-    nets = sorted({p[0] for p in draw.pins}, key=lambda n: (n not in supplies, n))
+    # trunks, supplies first, between the array and the conveyor
+    nets = set()
+    for device in devices:
+        nets.update(device["pins"][:4] if device["model"] in KIND else device["pins"][:2])
+    nets = sorted(nets, key=lambda n: (n not in supplies, n))
     trunk_x, x = {}, right + 2000
     for net in nets:
         width = POWER if net in supplies else TRACK
         trunk_x[net] = x + width // 2
         x += width + PITCH - TRACK
+
+    # conveyor rows, then its passives, beside the trunks
+    edge = x + 2000
+    left = edge + 2000
+    conveyor_right, y = draw_column(draw, rows, left, supplies, channels, False, edge)
+    low, x, top = len(draw.pins), left, y
+    base = y + channel_height({p for d in passives for p in d["pins"][:2]}, supplies) + ROW_MARGIN
+    for device in passives:
+        high, x = draw_passive(draw, device, x, base)
+        top = max(top, high)
+    channels.append((y + ROW_MARGIN // 2, [p for p in draw.pins[low:] if p[3] == "down"], edge))
+    channels.append((top + ROW_MARGIN, [p for p in draw.pins[low:] if p[3] == "up"], edge))
+
+    # wiring, and labels on the ports
     trunks = route(draw, channels, trunk_x, supplies)
     for net in ports:
         if net not in trunks:
