@@ -1,6 +1,6 @@
-comparator_trip: trip points and delays of the current comparator
+comparator_trip: delays on a slow ramp and trip points of the current comparator
 * ==============================================================================
-* comparator_trip.sp    Trip points and delays of the comparator
+* comparator_trip.sp    Ramp delays and trip points of the comparator
 * ==============================================================================
 
 .include $ROOT/ip/bias.sp
@@ -11,65 +11,41 @@ comparator_trip: trip points and delays of the current comparator
 * Supplies and bias
 * ------------------------------------------------------------------------------
 
-Vdd    vin     0     {vdd}
-Vcomp  vcomp   0     {vdd}
-Iref   iref    0     5u
-Rrefi  iref    0     10meg
-Xbias  vin     0     iref  nb  bias
+Vdd    vin      0       {vdd}
+Vcomp  vcomp    0       {vdd}
+Iref   iref     0       5u
+Rrefi  iref     0       10meg
+Xbias  vin      0       iref  nb  bias
 
 * ------------------------------------------------------------------------------
-* Replica drain, conveyor and comparator
+* Replica drain and conveyor
 * ------------------------------------------------------------------------------
 
-* slow ramp up and down, then a step across each trip point
-Ix     0       drive dc 0 pwl(0 0 5u 15u 10u 0 10.5u 5u 11u 5u 11.001u 15u
-+                             11.5u 15u 12.5u 3.75u 13u 3.75u 13.001u 1.25u 13.5u 1.25u)
-Vx     drive   x     0
-Cx     x       0     300f
-Vout   vset    0     1.2
-Rout   vset    y     10
+* replica current: 0.3 uA/ns up and down, then 0.01 uA/ns up and down
+Ix     0        x       PWL(0 0  0.2u 0  0.25u 15u  0.4u 15u  0.4667u -5u
++                           0.55u -5u  0.6u 0  2.1u 15u  3.6u 0)
+* replica drains and their wire
+Cx     x        0       80f
+Vout   vset     0       1.2
+Rout   vset     y       10
 
-Xconv  vin     0     iref  nb  x  y  z  conveyor
-Vn     in_n    z     0
-Xcomp  vcomp   0     nb  in_p  in_n  out  comparator
-Cout   out     0     50f
+Xconv  vin      0       iref  nb  x  y  z  conveyor
 
 * ------------------------------------------------------------------------------
-* Measurements
+* Comparator and its load
 * ------------------------------------------------------------------------------
 
-.control
-op
-let iq_ua = -i(vcomp)*1e6
-print iq_ua
+* sense wire, in_p wire, and the request gate of the power stage with its wire
+Vn     in_n     z       0
+Cn     in_n     0       30f
+Cp     in_p     0       30f
+Xcomp  vcomp    0       nb  in_p  in_n  out  comparator
+Cctrl  out      0       30f
+XLP    request  out     vcomp vcomp sg13_hv_pmos w=2u l=0.4u
+XLN    request  out     0     0     sg13_hv_nmos w=2u l=0.45u
 
-tran 0.5n 13.5u
-let half = vecmax(v(vin))/2
+.tran 0.05n 3.6u
+.save v(out) i(vn) i(vcomp)
 
-* The in_n current is read 10 ns before out crosses, because the swing of
-* in_n adds a displacement current at the crossing itself.
-meas tran out_rise when v(out)=$&half rise=1
-meas tran out_fall when v(out)=$&half fall=1
-let before = out_rise - 10n
-meas tran trip_rise find i(vn) at=$&before
-let before = out_fall - 10n
-meas tran trip_fall find i(vn) at=$&before
-let trip_rise_ua = trip_rise*1e6
-let trip_fall_ua = trip_fall*1e6
-print trip_rise_ua trip_fall_ua
-
-* delays from the in_n current and from the x current crossing the trip point
-meas tran in_n_up when i(vn)=10u rise=1 from=11u
-meas tran x_up when i(vx)=10u rise=1 from=11u
-meas tran out_up when v(out)=$&half rise=1 from=11u
-meas tran in_n_down when i(vn)=2.5u fall=1 from=13u
-meas tran x_down when i(vx)=2.5u fall=1 from=13u
-meas tran out_down when v(out)=$&half fall=1 from=13u
-let delay_rise_ns = (out_up - in_n_up)*1e9
-let delay_fall_ns = (out_down - in_n_down)*1e9
-let path_rise_ns = (out_up - x_up)*1e9
-let path_fall_ns = (out_down - x_down)*1e9
-print delay_rise_ns delay_fall_ns path_rise_ns path_fall_ns
-.endc
-
+.include $ROOT/benches/measure/comparator_trip.sp
 .end

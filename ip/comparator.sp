@@ -5,45 +5,82 @@
 * 5 uA reference on in_p it trips at 10 uA rising and 2.5 uA falling on in_n.
 * The reverse ratio, as given in "Design of an On-Chip Hybrid DC/DC Converter"
 * (section III.D), makes a loop gain of 0.25 and no hysteresis.
+*
+* The pair sits on two small internal nodes, fed by 1:2 mirrors of the input
+* diodes, so the sense wire on in_n never has to swing a threshold.
 
 .subckt comparator vin gnd nb in_p in_n out
 
 * ------------------------------------------------------------------------------
-* Decision circuit
+* Input diodes
 * ------------------------------------------------------------------------------
 
-* reference
-XMN0  in_p     nb       gnd    gnd  sg13_hv_nmos w=2u   l=1u     $ 5 uA, one unit
+XMN0  in_p     nb       gnd      gnd  sg13_hv_nmos w=2u   l=1u     $ 5 uA, one unit
+XMP0  in_p     in_p     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ reference diode
+XMP1  in_n     in_n     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ matched to XMP0, low impedance for the sense wire
+
+* ------------------------------------------------------------------------------
+* Mirrors into the decision nodes
+* ------------------------------------------------------------------------------
+
+* gain of 2 on both sides, so the trip ratio still rests on the pair alone
+XMP2  ref      in_p     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ matched to XMP0
+XMP3  ref      in_p     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ matched to XMP0
+XMP4  sense    in_n     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ matched to XMP1
+XMP5  sense    in_n     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ matched to XMP1
+
+* ------------------------------------------------------------------------------
+* Decision pair
+* ------------------------------------------------------------------------------
 
 * diodes
-XMP0  in_p     in_p     vin    vin  sg13_hv_pmos w=1u   l=0.5u   $ unit beta, small for speed
-XMP1  in_n     in_n     vin    vin  sg13_hv_pmos w=1u   l=0.5u   $ unit beta
+XMN1  ref      ref      gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta, small for speed
+XMN2  sense    sense    gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
 
 * cross-coupled pair, two units each
-XMP2  in_p     in_n     vin    vin  sg13_hv_pmos w=1u   l=0.5u   $ unit beta
-XMP3  in_p     in_n     vin    vin  sg13_hv_pmos w=1u   l=0.5u   $ unit beta
-XMP4  in_n     in_p     vin    vin  sg13_hv_pmos w=1u   l=0.5u   $ unit beta
-XMP5  in_n     in_p     vin    vin  sg13_hv_pmos w=1u   l=0.5u   $ unit beta
+XMN3  ref      sense    gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
+XMN4  ref      sense    gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
+XMN5  sense    ref      gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
+XMN6  sense    ref      gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
+
+* node capacitance
+* Each decision node gets 20 fF to ground. With only the device capacitance
+* the whole-circuit transient stopped on "timestep too small" as the pair
+* neared either trip, even with the step capped at 1 ns. With 20 fF the ripple
+* bench runs at tt without the cap, but at ss and -20 C it still needs it.
+XC0   ref      gnd      cap_cmim w=3.6u l=3.6u
+XC1   sense    gnd      cap_cmim w=3.6u l=3.6u
+
+* ------------------------------------------------------------------------------
+* Clamp of the reference node
+* ------------------------------------------------------------------------------
+
+* While the switch runs, ref is the low node, and the cross devices would pull
+* it to ground. The follower holds it a few hundred millivolts below its on
+* level, so the falling trip starts from there. It conducts only below that
+* level, but near the trip it still raises the falling trip point by a few
+* tenths of a microampere. At ss and -20 C the stack runs out of headroom and
+* the clamp sits lower.
+XMP6  clamp    in_p     vin      vin  sg13_hv_pmos w=1u   l=0.5u   $ 2.5 uA
+XMN7  clamp    clamp    stack    gnd  sg13_hv_nmos w=12u  l=0.45u  $ two wide diodes set the level
+XMN8  stack    stack    gnd      gnd  sg13_hv_nmos w=12u  l=0.45u
+XMN9  vin      clamp    ref      gnd  sg13_hv_nmos w=2u   l=0.45u  $ follower
 
 * ------------------------------------------------------------------------------
 * Output buffer
 * ------------------------------------------------------------------------------
 
-* differential stage
-* The tail starves while in_p sits low in the idle state. This is harmless and
-* saves its current.
-XMN1  mirror   in_p     tail   gnd  sg13_hv_nmos w=1u   l=0.45u  $ light load on the decision nodes
-XMN2  diff     in_n     tail   gnd  sg13_hv_nmos w=1u   l=0.45u  $ matched to XMN1
-XMP6  mirror   mirror   vin    vin  sg13_hv_pmos w=2u   l=0.4u   $ mirror load
-XMP7  diff     mirror   vin    vin  sg13_hv_pmos w=2u   l=0.4u   $ matched to XMP6
-XMN3  tail     nb       gnd    gnd  sg13_hv_nmos w=4u   l=1u     $ 10 uA, two units
-
-* gain stage
-XMP8  restore  diff     vin    vin  sg13_hv_pmos w=4u   l=0.4u   $ fast pull-up of restore
-XMN4  restore  nb       gnd    gnd  sg13_hv_nmos w=4u   l=1u     $ 10 uA, two units
+* current comparison of the two decision nodes
+* The mirror diode keeps 5 uA of its own, so it never swings from cut-off.
+XMN10 mirror   ref      gnd      gnd  sg13_hv_nmos w=1u   l=0.45u  $ twice the diode current
+XMN11 diff     sense    gnd      gnd  sg13_hv_nmos w=1u   l=0.45u  $ matched to XMN10
+XMN12 mirror   nb       gnd      gnd  sg13_hv_nmos w=2u   l=1u     $ 5 uA, one unit
+XMN13 diff     nb       gnd      gnd  sg13_hv_nmos w=2u   l=1u     $ matched to XMN12
+XMP7  mirror   mirror   vin      vin  sg13_hv_pmos w=2u   l=0.4u
+XMP8  diff     mirror   vin      vin  sg13_hv_pmos w=2u   l=0.4u   $ matched to XMP7
 
 * inverter
-XMP9  out      restore  vin    vin  sg13_hv_pmos w=2u   l=0.4u   $ 1.1 ns edge into 50 fF
-XMN5  out      restore  gnd    gnd  sg13_hv_nmos w=1u   l=0.45u  $ 0.6 ns edge into 50 fF
+XMP9  out      diff     vin      vin  sg13_hv_pmos w=2u   l=0.4u   $ about 1 ns edge into the request gate and its wire
+XMN14 out      diff     gnd      gnd  sg13_hv_nmos w=1u   l=0.45u
 
 .ends comparator

@@ -1,8 +1,10 @@
 * ==============================================================================
 * conveyor.sp    Current conveyor from the replica drain to the comparator
 * ==============================================================================
-* The pass device carries the x current straight into the z mirror, so the
-* copy is fast, while a slower loop moves its gate to hold x at y.
+* x is the source of a common-gate device whose gate follows y through a
+* matched diode, so x tracks y without a loop to slew. The offset is the
+* difference of the two gate-source drops, within about 15 mV over the
+* comparator band and about 130 mV at the full 75 uA.
 
 .subckt conveyor vin gnd pb nb x y z
 
@@ -10,36 +12,30 @@
 * x follower
 * ------------------------------------------------------------------------------
 
-* standing current, keeps the pass device on down to -5.5 uA of replica current
-XMP0  x        pb     vin    vin  sg13_hv_pmos w=6u   l=1u     $ 7.5 uA, 1.5 units
+* standing current of about 12 uA, keeps the common-gate device on to -10 uA
+XMP0  x        pb       vin      vin  sg13_hv_pmos w=24u  l=2u   ng=4   $ long, to match XMP3 at a different drain voltage
 
-* level shift and error amplifier
-XMP1  shift    shift  x      x    sg13_hv_pmos w=4u   l=0.4u   $ small gates for a fast shift node
-XMP2  gate     shift  y      y    sg13_hv_pmos w=4u   l=0.4u   $ matched to XMP1
-XMN0  shift    nb     gnd    gnd  sg13_hv_nmos w=0.5u l=1u     $ 1.25 uA, quarter unit
-XMN1  gate     nb     gnd    gnd  sg13_hv_nmos w=0.5u l=1u     $ matched to XMN0
+* gate bias from y
+XMP1  gate     gate     y        vin  sg13_hv_pmos w=4u   l=0.4u ng=2   $ two fingers of the common-gate device
+XMN0  gate     nb       gnd      gnd  sg13_hv_nmos w=1u   l=1u          $ 2.5 uA, half unit
 
-* pass device
-XMP3  pass     gate   x      x    sg13_hv_pmos w=40u  l=0.4u   $ weak inversion up to 20 uA
-
-* loop compensation
-XC0   comp     gnd    cap_cmim w=6u l=6u                       $ 55 fF
-XR0   gate     comp   gnd    rppd w=0.5u l=120u                $ 61 kohm, zero near 47 MHz
+* common-gate device
+XMP2  pass     gate     x        vin  sg13_hv_pmos w=28u  l=0.4u ng=14  $ 7:1 to XMP1, so x equals y near 18 uA
 
 * ------------------------------------------------------------------------------
 * z mirror
 * ------------------------------------------------------------------------------
 
 * cascodes on y hold both mirror drains at the same voltage
-XMN2  pass     y      mirror gnd  sg13_hv_nmos w=10u  l=0.45u  $ cascode
-XMN3  z        y      copy   gnd  sg13_hv_nmos w=10u  l=0.45u  $ matched to XMN2
-XMN4  mirror   pass   gnd    gnd  sg13_hv_nmos w=20u  l=1u     $ 0.8 V gate at 80 uA
-XMN5  copy     pass   gnd    gnd  sg13_hv_nmos w=20u  l=1u     $ 1:1 copy
+XMN1  pass     y        mirror   gnd  sg13_hv_nmos w=8u   l=0.45u ng=2  $ cascode
+XMN2  z        y        copy     gnd  sg13_hv_nmos w=8u   l=0.45u ng=2  $ matched to XMN1
+XMN3  mirror   pass     gnd      gnd  sg13_hv_nmos w=8u   l=0.5u  ng=2  $ 1:1 mirror
+XMN4  copy     pass     gnd      gnd  sg13_hv_nmos w=8u   l=0.5u  ng=2  $ matched to XMN3
 
 * standing current removal
-* This is done below the cascode, not at z, because z rises close to vin
-* while the comparator is idle and a pmos source there would lose its current.
-XMP4  copy     pb     vin    vin  sg13_hv_pmos w=6u   l=1u     $ matched to XMP0
-XMN6  copy     nb     gnd    gnd  sg13_hv_nmos w=0.5u l=1u     $ matched to XMN0
+* It is taken from z rather than from below the cascode, so the cascode
+* always carries the standing current and stays fast near the falling trip.
+* The comparator's input is a diode, so z stays below vin by a threshold.
+XMP3  z        pb       vin      vin  sg13_hv_pmos w=24u  l=2u   ng=4   $ matched to XMP0
 
 .ends conveyor

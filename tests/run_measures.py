@@ -45,6 +45,12 @@ CASES = {
                    "measure_startup_monotonic.sp",
                    "measure_startup_never_settles.sp",
                    "measure_startup_leaves_band.sp"],
+    "comparator_trip": ["measure_comparator_trip.sp",
+                        "measure_comparator_trip_fall_worst.sp",
+                        "measure_comparator_trip_stuck.sp"],
+    "conveyor_gain":   ["measure_conveyor_gain.sp",
+                        "measure_conveyor_gain_worst_first.sp",
+                        "measure_conveyor_gain_no_z.sp"],
 }
 
 # A case listed here is run and reported, but its failures do not fail the run.
