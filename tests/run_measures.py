@@ -48,6 +48,12 @@ CASES = {
     "sense":      ["measure_sense.sp",
                    "measure_sense_worst_low.sp",
                    "measure_sense_no_output.sp"],
+    "comparator_trip": ["measure_comparator_trip.sp",
+                        "measure_comparator_trip_fall_worst.sp",
+                        "measure_comparator_trip_stuck.sp"],
+    "conveyor_gain":   ["measure_conveyor_gain.sp",
+                        "measure_conveyor_gain_worst_first.sp",
+                        "measure_conveyor_gain_no_z.sp"],
 }
 
 # A case listed here is run and reported, but its failures do not fail the run.
