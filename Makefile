@@ -60,7 +60,7 @@ $(CORE_GDS): layout/sense_core.py ip/sense_core.sp ip/class_ab.sp ip/conveyor.sp
 
 # Magic writes each finger as a device; the merged netlist is what benches run.
 $(CORE_NET): $(CORE_GDS) layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/core.toml sense_core
+	$(SIGNOFF) extract -D merged= signoff/core.toml sense_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/sense_core.spice $@
 
 # ------------------------------------------------------------------------------
