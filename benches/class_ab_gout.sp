@@ -1,10 +1,11 @@
-class_ab_gout: output conductance of the linear stage
+class_ab_gout: output conductance and standing current of the linear stage
 * ==============================================================================
-* class_ab_gout.sp    Linear-stage output conductance above the loop band
+* class_ab_gout.sp    Output conductance and standing current against load
 * ==============================================================================
 * The regulator runs closed-loop without the 500 pF load, so the admittance
-* seen at vout is the linear stage's own. Run at iload = 0.5, 1 and 2 mA
-* (--at iload=...).
+* seen at vout is the linear stage's own. Run at the linear currents of the
+* idle switch (--at iload=...). The standing current is the sink's, since the
+* pass carries the load on top of it.
 
 .param iload=1m
 .include $ROOT/benches/linear_fixture.sp
@@ -15,6 +16,9 @@ Iload  vout     0       dc {iload} ac 1
 
 .control
 op
+let standing_ma = 1000*@n.xout.xmn.nsg13_hv_nmos[ids]
+print standing_ma
+
 ac dec 20 10k 100meg
 * the test current leaves vout, so the stage's admittance is -1/v(vout)
 let conductance = real(-1/v(vout))

@@ -16,7 +16,7 @@ Iref   iref     0       5u
 Rrefi  iref     0       10meg
 
 XBIAS  vin 0 iref nb                             bias
-XOTA   vin 0 iref nb vref fb_amp vout gate_p gate_n ota
-XOUT   vin 0 gate_p gate_n vout vsense           class_ab
+XOTA   vin 0 iref nb vref fb_amp gate_p gate_n comp_p comp_n ota
+XOUT   vin 0 gate_p gate_n comp_p comp_n vout vsense class_ab
 XDIV   vout fb_div 0                             divider
 Vsense vsense   vout    0

@@ -1,19 +1,27 @@
 * ==============================================================================
-* class_ab.sp    Main and 1:200 replica class-AB output stages
+* class_ab.sp    Class-AB output stage, replica and gate coupling
 * ==============================================================================
-* Main and replica share finger width (10 um) and length, so the ratio is set
-* by finger count alone.
 
-.subckt class_ab vin gnd gate_p gate_n vout vsense
+.subckt class_ab vin gnd gate_p gate_n comp_p comp_n vout vsense
 
-* main stage
-XMP   vout   gate_p vin vin sg13_hv_pmos w=4000u l=0.4u ng=400
-* 4 mm: 15 mA at tt with the 1 V of drive that the gate shifter leaves
-XMN   vout   gate_n gnd gnd sg13_hv_nmos w=400u  l=0.45u ng=200
-* sink sized for load release, not for load
+* ------------------------------------------------------------------------------
+* Main and replica stages
+* ------------------------------------------------------------------------------
+* Main and replica share finger width (10 um pass, 5 um sink), so the 1:200
+* ratio is set by finger count alone.
 
-* replica stage, 1:200
-XMPR  vsense gate_p vin vin sg13_hv_pmos w=20u   l=0.4u ng=2
-XMNR  vsense gate_n gnd gnd sg13_hv_nmos w=2u    l=0.45u ng=1
+XMP   vout   gate_p vin  vin  sg13_hv_pmos w=10000u l=0.4u  ng=1000  $ 10 mm, 16 mA at ss with 0.9 V of drive
+XMN   vout   gate_n gnd  gnd  sg13_hv_nmos w=3000u  l=0.45u ng=600   $ 3 mm, standing current near weak inversion
+XMPR  vsense gate_p vin  vin  sg13_hv_pmos w=50u    l=0.4u  ng=5
+XMNR  vsense gate_n gnd  gnd  sg13_hv_nmos w=15u    l=0.45u ng=3
+
+* ------------------------------------------------------------------------------
+* Gate coupling
+* ------------------------------------------------------------------------------
+* Each capacitor returns its current through a common-gate device of the
+* amplifier (comp_p, comp_n), so the gate moves Cc / C_gate times vout.
+
+XCCP  vout   comp_p cap_cmim w=116u l=116u                          $ 20 pF
+XCCN  vout   comp_n cap_cmim w=70u  l=70u                           $ 7.4 pF
 
 .ends class_ab

@@ -1,62 +1,86 @@
 * ==============================================================================
-* ota.sp    Folded-cascode error amplifier driving the pass gate
+* ota.sp    Folded-cascode error amplifier and sink-gate drive
 * ==============================================================================
-* o1 is the pass gate itself, so the pass sees up to vin - 0.2 V of drive
-* at 1.6 V. fb sits on the diode side of the load mirror: fb up, o1 up,
-* vout down.
+* fb sits on the diode side of the load mirror: fb up, gate_p up, vout down.
 
-.subckt ota vin gnd pb nb ref fb vout gate_p gate_n
+.subckt ota vin gnd pb nb ref fb gate_p gate_n comp_p comp_n
 
-* tail
-XMT   tail   pb     vin   vin   sg13_hv_pmos w=8u  l=1u
-* two bias units, 10 uA
+* ------------------------------------------------------------------------------
+* Pass-gate amplifier
+* ------------------------------------------------------------------------------
 
-* input pair
-XM1   fold1  fb     tail  vin   sg13_hv_pmos w=20u l=1u
-XM2   fold2  ref    tail  vin   sg13_hv_pmos w=20u l=1u
-* weak inversion at 5 uA; source near 1.35 V leaves 0.25 V for the tail at 1.6 V
+* tail bias, a local diode at a quarter of the bias line's density so the
+* tail keeps its headroom at 1.6 V
+XMTB  pt     nb     gnd    gnd  sg13_hv_nmos w=4u   l=1u    ng=2    $ 10 uA
+XMTD  pt     pt     vin    vin  sg13_hv_pmos w=64u  l=1u    ng=8
 
-* folding sinks
-XMB1  fold1  nb     gnd   gnd   sg13_hv_nmos w=4u  l=1u
-XMB2  fold2  nb     gnd   gnd   sg13_hv_nmos w=4u  l=1u
-* two bias units each, 10 uA, so each cascode carries 5 uA
+* tail and input pair
+XMT   tail   pt     vin    vin  sg13_hv_pmos w=512u l=1u    ng=64   $ 80 uA
+XM1   fold1  fb     tail   vin  sg13_hv_pmos w=240u l=1u    ng=12
+XM2   comp_p ref    tail   vin  sg13_hv_pmos w=240u l=1u    ng=12
 
-* cascodes
-XMC1  top1   vcn    fold1 gnd   sg13_hv_nmos w=4u  l=1u
-XMC2  gate_p vcn    fold2 gnd   sg13_hv_nmos w=4u  l=1u
+* folding sinks, a fixed part and a part that follows the standing current
+XMB1  fold1  nb     gnd    gnd  sg13_hv_nmos w=24u  l=1u    ng=12   $ 60 uA
+XMB2  comp_p nb     gnd    gnd  sg13_hv_nmos w=24u  l=1u    ng=12
+XMB1X fold1  x      gnd    gnd  sg13_hv_nmos w=200u l=0.45u ng=40   $ sink replica, about I_q / 6
+XMB2X comp_p x      gnd    gnd  sg13_hv_nmos w=200u l=0.45u ng=40
+
+* cascodes, XMC2 also returns the pass-gate coupling current
+XMC1  top1   vcn    fold1  gnd  sg13_hv_nmos w=80u  l=0.45u ng=8
+XMC2  gate_p vcn    comp_p gnd  sg13_hv_nmos w=80u  l=0.45u ng=8
 
 * cascode bias
-XMCB  vcn    pb     vin   vin   sg13_hv_pmos w=4u  l=1u
-XMCD  vcn    vcn    gnd   gnd   sg13_hv_nmos w=1u  l=4u
-* long diode: vcn sits about 0.2 V above the cascode gate-source drop
+XMCB  vcn    pb     vin    vin  sg13_hv_pmos w=4u   l=1u
+XMCD  vcn    vcn    gnd    gnd  sg13_hv_nmos w=1.5u l=4u
 
 * load mirror
-XMP1  top1   top1   vin   vin   sg13_hv_pmos w=8u  l=2u
-XMP2  gate_p top1   vin   vin   sg13_hv_pmos w=8u  l=2u
-* long, for gain; the output reaches vin - 0.15 V to turn the pass off
+XMP1  top1   top1   vin    vin  sg13_hv_pmos w=256u l=2u    ng=8
+XMP2  gate_p top1   vin    vin  sg13_hv_pmos w=256u l=2u    ng=8
 
-* miller capacitor
-XCC   vout   gate_p cap_cmim w=82u l=82u
-* 10 pF
+* ------------------------------------------------------------------------------
+* Sink-gate coupling
+* ------------------------------------------------------------------------------
 
-* sink gate shifter
-XMFN  vin    gate_p shift gnd   sg13_hv_nmos w=4u  l=0.45u
-XMFD  shift  shift  gate_n gnd  sg13_hv_nmos w=4u  l=0.45u
-XMSN  gate_n nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-* two gate-source drops below the pass gate, so the sink only wakes once the
-* pass is nearly off and never carries a standing current with it
+XMNB  comp_n nb     gnd    gnd  sg13_hv_nmos w=16u  l=1u    ng=4    $ 40 uA
+XMCN  gate_n vcn    comp_n gnd  sg13_hv_nmos w=16u  l=0.45u ng=4
+XMNT  gate_n pn     vin    vin  sg13_hv_pmos w=60u  l=2u    ng=4
 
-* minimum load
-XMBL1 vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-XMBL2 vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-XMBL3 vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-XMBL4 vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-XMBL5 vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-XMBL6 vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-XMBL7 vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-XMBL8 vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-XMBL9 vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-XMBLA vout   nb     gnd   gnd   sg13_hv_nmos w=2u  l=1u
-* 50 uA keeps the pass above 60 uA, so the output pole stays near 0.5 MHz at no load
+* top current copied from a quarter of the bottom at the same drain voltage
+XMNC  nc     nb     gnd    gnd  sg13_hv_nmos w=4u   l=1u
+XMNK  pn     vcn    nc     gnd  sg13_hv_nmos w=4u   l=0.45u
+XMND  pn     pn     vin    vin  sg13_hv_pmos w=16u  l=2u
+
+* ------------------------------------------------------------------------------
+* Standing-current servo
+* ------------------------------------------------------------------------------
+* y integrates a fifth of the sink replica current against 0.11 of the pass
+* replica current and a floor, so the standing current follows the pass
+* current's average over a few microseconds. XMQL limits the pass share,
+* which holds the standing current below 1.5 mA at high load.
+
+* pass replica, 1:100, with the floor added
+XMPQ  q      gate_p vin    vin  sg13_hv_pmos w=100u l=0.4u  ng=10
+XMFL  q      pb     vin    vin  sg13_hv_pmos w=2.4u l=2u    $ floor, 0.2 mA at no load
+XMQD  q      q      gnd    gnd  sg13_hv_nmos w=25u  l=2u
+XMQM  ql     q      gnd    gnd  sg13_hv_nmos w=2.8u l=2u
+
+* clamp in the drain, so it never degenerates the mirror below its limit
+XMQL  y      nb     ql     gnd  sg13_hv_nmos w=2.6u l=2u
+
+* sink replica, 1:100, with a shared limit that caps how fast y can rise
+* after the supply ramp
+XMNS  s      gate_n gnd    gnd  sg13_hv_nmos w=30u  l=0.45u ng=6
+XMSL  sv     pb     vin    vin  sg13_hv_pmos w=20u  l=1u             $ 25 uA, 2 mA of sink
+XMSD  s      s      sv     vin  sg13_hv_pmos w=20u  l=2u
+XMSM  y      s      sv     vin  sg13_hv_pmos w=4u   l=2u
+
+* integrator, held to ground so the servo starts from a strong sink
+XCY   y      gnd    cap_cmim w=73u  l=73u                     $ 8 pF
+
+* sink bias
+XMXL  xs     pb     vin    vin  sg13_hv_pmos w=12u  l=1u             $ 15 uA limit, 9 mA of sink at power-up
+XMX   x      y      xs     vin  sg13_hv_pmos w=8u   l=4u
+XMXD  x      x      gnd    gnd  sg13_hv_nmos w=5u   l=0.45u         $ 1:600
+XRN   x      gate_n gnd    rppd w=0.5u l=52u                  $ 30 kohm, isolates the gate above 400 kHz
 
 .ends ota

@@ -1,0 +1,77 @@
+ota_headroom: saturation margins of the amplifier at full load
+* ==============================================================================
+* ota_headroom.sp    Drain-source voltage above saturation, every device
+* ==============================================================================
+* Meant for ss at -20 C and 1.6 V with 15 mA. The kit's model reports vds and
+* vdss as magnitudes for both device types.
+
+.param iload=15m
+.include $ROOT/benches/linear_fixture.sp
+Vfb    fb_div   fb_amp  0
+
+XCL    vout     0       cap_cmim w=577u l=577u
+Iload  vout     0       {iload}
+
+.control
+op
+
+* margins in mV
+let margin_mt = 1000*(@n.xota.xmt.nsg13_hv_pmos[vds] - @n.xota.xmt.nsg13_hv_pmos[vdss])
+let margin_m1 = 1000*(@n.xota.xm1.nsg13_hv_pmos[vds] - @n.xota.xm1.nsg13_hv_pmos[vdss])
+let margin_m2 = 1000*(@n.xota.xm2.nsg13_hv_pmos[vds] - @n.xota.xm2.nsg13_hv_pmos[vdss])
+let margin_mb1 = 1000*(@n.xota.xmb1.nsg13_hv_nmos[vds] - @n.xota.xmb1.nsg13_hv_nmos[vdss])
+let margin_mb2 = 1000*(@n.xota.xmb2.nsg13_hv_nmos[vds] - @n.xota.xmb2.nsg13_hv_nmos[vdss])
+let margin_mb1x = 1000*(@n.xota.xmb1x.nsg13_hv_nmos[vds] - @n.xota.xmb1x.nsg13_hv_nmos[vdss])
+let margin_mb2x = 1000*(@n.xota.xmb2x.nsg13_hv_nmos[vds] - @n.xota.xmb2x.nsg13_hv_nmos[vdss])
+let margin_mc1 = 1000*(@n.xota.xmc1.nsg13_hv_nmos[vds] - @n.xota.xmc1.nsg13_hv_nmos[vdss])
+let margin_mc2 = 1000*(@n.xota.xmc2.nsg13_hv_nmos[vds] - @n.xota.xmc2.nsg13_hv_nmos[vdss])
+let margin_mp1 = 1000*(@n.xota.xmp1.nsg13_hv_pmos[vds] - @n.xota.xmp1.nsg13_hv_pmos[vdss])
+let margin_mp2 = 1000*(@n.xota.xmp2.nsg13_hv_pmos[vds] - @n.xota.xmp2.nsg13_hv_pmos[vdss])
+let margin_mnb = 1000*(@n.xota.xmnb.nsg13_hv_nmos[vds] - @n.xota.xmnb.nsg13_hv_nmos[vdss])
+let margin_mcn = 1000*(@n.xota.xmcn.nsg13_hv_nmos[vds] - @n.xota.xmcn.nsg13_hv_nmos[vdss])
+let margin_mnt = 1000*(@n.xota.xmnt.nsg13_hv_pmos[vds] - @n.xota.xmnt.nsg13_hv_pmos[vdss])
+
+print margin_mt margin_m1 margin_m2 margin_mb1 margin_mb2 margin_mb1x margin_mb2x margin_mc1 margin_mc2 margin_mp1 margin_mp2 margin_mnb margin_mcn margin_mnt
+let headroom_mv = margin_mt
+if margin_m1 < headroom_mv
+  let headroom_mv = margin_m1
+end
+if margin_m2 < headroom_mv
+  let headroom_mv = margin_m2
+end
+if margin_mb1 < headroom_mv
+  let headroom_mv = margin_mb1
+end
+if margin_mb2 < headroom_mv
+  let headroom_mv = margin_mb2
+end
+if margin_mb1x < headroom_mv
+  let headroom_mv = margin_mb1x
+end
+if margin_mb2x < headroom_mv
+  let headroom_mv = margin_mb2x
+end
+if margin_mc1 < headroom_mv
+  let headroom_mv = margin_mc1
+end
+if margin_mc2 < headroom_mv
+  let headroom_mv = margin_mc2
+end
+if margin_mp1 < headroom_mv
+  let headroom_mv = margin_mp1
+end
+if margin_mp2 < headroom_mv
+  let headroom_mv = margin_mp2
+end
+if margin_mnb < headroom_mv
+  let headroom_mv = margin_mnb
+end
+if margin_mcn < headroom_mv
+  let headroom_mv = margin_mcn
+end
+if margin_mnt < headroom_mv
+  let headroom_mv = margin_mnt
+end
+print headroom_mv
+.endc
+.end
