@@ -3,8 +3,8 @@ inner_loop_sink: sink-gate loop of the current-buffer coupling
 * inner_loop_sink.sp    Sink-gate inner loop, broken at the common-gate source
 * ==============================================================================
 * The regulator runs closed-loop with the 500 pF load. The break sits between
-* the coupling capacitor (brk_y) and the source of the amplifier's output
-* cascode (brk_x).
+* the sink's coupling capacitor (brk_y) and the source of its common-gate
+* device in the amplifier (brk_x).
 
 .param iload=0
 Vsup   vin      0       {vdd}
