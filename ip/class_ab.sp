@@ -21,7 +21,7 @@ XMNR  vsense gate_n gnd  gnd  sg13_hv_nmos w=15u    l=0.45u ng=3
 * Each capacitor returns its current through a common-gate device of the
 * amplifier (comp_p, comp_n), so the gate moves Cc / C_gate times vout.
 
-XCCP  vout   comp_p cap_cmim w=116u l=116u                          $ 20 pF
-XCCN  vout   comp_n cap_cmim w=70u  l=70u                           $ 7.4 pF
+XCCP  vout   comp_p cap_cmim w=121u l=121u                          $ 22 pF
+XCCN  vout   comp_n cap_cmim w=78u  l=78u                           $ 9 pF
 
 .ends class_ab

@@ -22,8 +22,8 @@ XM2   comp_p ref    tail   vin  sg13_hv_pmos w=240u l=1u    ng=12
 * folding sinks, a fixed part and a part that follows the standing current
 XMB1  fold1  nb     gnd    gnd  sg13_hv_nmos w=24u  l=1u    ng=12   $ 60 uA
 XMB2  comp_p nb     gnd    gnd  sg13_hv_nmos w=24u  l=1u    ng=12
-XMB1X fold1  x      gnd    gnd  sg13_hv_nmos w=200u l=0.45u ng=40   $ sink replica, about I_q / 6
-XMB2X comp_p x      gnd    gnd  sg13_hv_nmos w=200u l=0.45u ng=40
+XMB1X fold1  x      gnd    gnd  sg13_hv_nmos w=360u l=0.45u ng=72   $ sink replica, about I_q / 6
+XMB2X comp_p x      gnd    gnd  sg13_hv_nmos w=360u l=0.45u ng=72
 
 * cascodes, XMC2 also returns the pass-gate coupling current
 XMC1  top1   vcn    fold1  gnd  sg13_hv_nmos w=80u  l=0.45u ng=8
@@ -34,16 +34,16 @@ XMCB  vcn    pb     vin    vin  sg13_hv_pmos w=4u   l=1u
 XMCD  vcn    vcn    gnd    gnd  sg13_hv_nmos w=1.5u l=4u
 
 * load mirror
-XMP1  top1   top1   vin    vin  sg13_hv_pmos w=256u l=2u    ng=8
-XMP2  gate_p top1   vin    vin  sg13_hv_pmos w=256u l=2u    ng=8
+XMP1  top1   top1   vin    vin  sg13_hv_pmos w=400u l=2u    ng=16
+XMP2  gate_p top1   vin    vin  sg13_hv_pmos w=400u l=2u    ng=16
 
 * ------------------------------------------------------------------------------
 * Sink-gate coupling
 * ------------------------------------------------------------------------------
 
-XMNB  comp_n nb     gnd    gnd  sg13_hv_nmos w=16u  l=1u    ng=4    $ 40 uA
-XMCN  gate_n vcn    comp_n gnd  sg13_hv_nmos w=16u  l=0.45u ng=4
-XMNT  gate_n pn     vin    vin  sg13_hv_pmos w=60u  l=2u    ng=4
+XMNB  comp_n nb     gnd    gnd  sg13_hv_nmos w=12u  l=1u    ng=3    $ 30 uA
+XMCN  gate_n vcn    comp_n gnd  sg13_hv_nmos w=12u  l=0.45u ng=3
+XMNT  gate_n pn     vin    vin  sg13_hv_pmos w=45u  l=2u    ng=3
 
 * top current copied from a quarter of the bottom at the same drain voltage
 XMNC  nc     nb     gnd    gnd  sg13_hv_nmos w=4u   l=1u
@@ -65,7 +65,7 @@ XMQD  q      q      gnd    gnd  sg13_hv_nmos w=25u  l=2u
 XMQM  ql     q      gnd    gnd  sg13_hv_nmos w=2.8u l=2u
 
 * clamp in the drain, so it never degenerates the mirror below its limit
-XMQL  y      nb     ql     gnd  sg13_hv_nmos w=2.6u l=2u
+XMQL  y      nb     ql     gnd  sg13_hv_nmos w=2.5u l=2u
 
 * sink replica, 1:100, with a shared limit that caps how fast y can rise
 * after the supply ramp
@@ -75,10 +75,10 @@ XMSD  s      s      sv     vin  sg13_hv_pmos w=20u  l=2u
 XMSM  y      s      sv     vin  sg13_hv_pmos w=4u   l=2u
 
 * integrator, held to ground so the servo starts from a strong sink
-XCY   y      gnd    cap_cmim w=73u  l=73u                     $ 8 pF
+XCY   y      gnd    cap_cmim w=52u  l=52u                     $ 4 pF
 
 * sink bias
-XMXL  xs     pb     vin    vin  sg13_hv_pmos w=12u  l=1u             $ 15 uA limit, 9 mA of sink at power-up
+XMXL  xs     pb     vin    vin  sg13_hv_pmos w=12u  l=1u             $ 15 uA, limits the sink at power-up
 XMX   x      y      xs     vin  sg13_hv_pmos w=8u   l=4u
 XMXD  x      x      gnd    gnd  sg13_hv_nmos w=5u   l=0.45u         $ 1:600
 XRN   x      gate_n gnd    rppd w=0.5u l=52u                  $ 30 kohm, isolates the gate above 400 kHz
