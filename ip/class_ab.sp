@@ -21,7 +21,7 @@ XMNR  vsense gate_n gnd  gnd  sg13_hv_nmos w=15u    l=0.45u ng=3
 * Each capacitor returns its current through a common-gate device of the
 * amplifier (comp_p, comp_n), so the gate moves Cc / C_gate times vout.
 
-XCCP  vout   comp_p cap_cmim w=121u l=121u                          $ 22 pF
-XCCN  vout   comp_n cap_cmim w=78u  l=78u                           $ 9 pF
+XCCP  vout   comp_p cap_cmim w=129u l=129u                          $ 25 pF
+XCCN  vout   comp_n cap_cmim w=82u  l=82u                           $ 10 pF
 
 .ends class_ab

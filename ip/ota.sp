@@ -22,8 +22,19 @@ XM2   comp_p ref    tail   vin  sg13_hv_pmos w=240u l=1u    ng=12
 * folding sinks, a fixed part and a part that follows the standing current
 XMB1  fold1  nb     gnd    gnd  sg13_hv_nmos w=24u  l=1u    ng=12   $ 60 uA
 XMB2  comp_p nb     gnd    gnd  sg13_hv_nmos w=24u  l=1u    ng=12
-XMB1X fold1  x      gnd    gnd  sg13_hv_nmos w=360u l=0.45u ng=72   $ sink replica, about I_q / 6
-XMB2X comp_p x      gnd    gnd  sg13_hv_nmos w=360u l=0.45u ng=72
+XMB1X fold1  an     gnd    gnd  sg13_hv_nmos w=120u l=1u    ng=12   $ strong inversion, so the pair matches
+XMB2X comp_p an     gnd    gnd  sg13_hv_nmos w=120u l=1u    ng=12
+
+* adaptive folding bias, I_q / 43 from a sink replica on the filtered servo
+* node, copied into a long diode. Folding sinks gated from the servo node
+* itself were short and in weak inversion, and their mismatch alone gave
+* 48 mV of output offset sigma.
+XRXF  x      xf     gnd    rppd w=0.5u l=175u                 $ 100 kohm
+XCXF  xf     gnd    cap_cmim w=45u  l=45u                     $ 3 pF, 530 kHz
+XMAR  ar     xf     gnd    gnd  sg13_hv_nmos w=70u  l=0.45u ng=14
+XMAD  ar     ar     vin    vin  sg13_hv_pmos w=20u  l=2u
+XMAM  an     ar     vin    vin  sg13_hv_pmos w=20u  l=2u
+XMAN  an     an     gnd    gnd  sg13_hv_nmos w=15u  l=1u    ng=3
 
 * cascodes, XMC2 also returns the pass-gate coupling current
 XMC1  top1   vcn    fold1  gnd  sg13_hv_nmos w=80u  l=0.45u ng=8
@@ -43,9 +54,12 @@ XMP2  gate_p top1   vin    vin  sg13_hv_pmos w=400u l=2u    ng=16
 
 XMNB  comp_n nb     gnd    gnd  sg13_hv_nmos w=12u  l=1u    ng=3    $ 30 uA
 XMCN  gate_n vcn    comp_n gnd  sg13_hv_nmos w=12u  l=0.45u ng=3
-XMNT  gate_n pn     vin    vin  sg13_hv_pmos w=45u  l=2u    ng=3
+XMNT  gate_n pn     vin    vin  sg13_hv_pmos w=46.5u l=2u   ng=3    $ 3% short of the bottom
 
-* top current copied from a quarter of the bottom at the same drain voltage
+* top current copied from a quarter of the bottom at the same drain voltage.
+* The top is kept a little short, so the residue is drawn out of the servo's
+* diode through XRN, where the servo can make it up. A residue of 1.5 uA
+* into the diode held the sink at 4 mA.
 XMNC  nc     nb     gnd    gnd  sg13_hv_nmos w=4u   l=1u
 XMNK  pn     vcn    nc     gnd  sg13_hv_nmos w=4u   l=0.45u
 XMND  pn     pn     vin    vin  sg13_hv_pmos w=16u  l=2u
