@@ -7,6 +7,7 @@
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/ota.sp
 .include $ROOT/ip/class_ab.sp
+.include $ROOT/ip/coupling.sp
 .include $ROOT/ip/divider.sp
 .include $ROOT/ip/conveyor.sp
 .include $ROOT/ip/comparator.sp

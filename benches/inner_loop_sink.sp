@@ -15,7 +15,8 @@ Rrefi  iref     0       10meg
 
 XBIAS  vin 0 iref nb                                         bias
 XOTA   vin 0 iref nb vref fb gate_p gate_n comp_p brk_x ota
-XOUT   vin 0 gate_p gate_n comp_p brk_y vout vsense           class_ab
+XOUT   vin 0 gate_p gate_n vout vsense                       class_ab
+XCPL   vout comp_p brk_y                                     coupling
 XDIV   vout fb 0                                             divider
 Vsense vsense   vout    0
 
@@ -29,6 +30,7 @@ Ibrk   0        brk_x   dc 0 ac 0
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/ota.sp
 .include $ROOT/ip/class_ab.sp
+.include $ROOT/ip/coupling.sp
 .include $ROOT/ip/divider.sp
 .include $ROOT/benches/measure/inner_loop.sp
 .end

@@ -7,6 +7,7 @@
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/ota.sp
 .include $ROOT/ip/class_ab.sp
+.include $ROOT/ip/coupling.sp
 .include $ROOT/ip/divider.sp
 
 Vsup   vin      0       {vdd}
@@ -17,6 +18,7 @@ Rrefi  iref     0       10meg
 
 XBIAS  vin 0 iref nb                             bias
 XOTA   vin 0 iref nb vref fb_amp gate_p gate_n comp_p comp_n ota
-XOUT   vin 0 gate_p gate_n comp_p comp_n vout vsense class_ab
+XOUT   vin 0 gate_p gate_n vout vsense           class_ab
+XCPL   vout comp_p comp_n                        coupling
 XDIV   vout fb_div 0                             divider
 Vsense vsense   vout    0

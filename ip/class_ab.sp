@@ -1,8 +1,8 @@
 * ==============================================================================
-* class_ab.sp    Class-AB output stage, replica and gate coupling
+* class_ab.sp    Class-AB output stage and its 1:200 replica
 * ==============================================================================
 
-.subckt class_ab vin gnd gate_p gate_n comp_p comp_n vout vsense
+.subckt class_ab vin gnd gate_p gate_n vout vsense
 
 * ------------------------------------------------------------------------------
 * Main and replica stages
@@ -14,14 +14,5 @@ XMP   vout   gate_p vin  vin  sg13_hv_pmos w=10000u l=0.4u  ng=1000  $ 10 mm, 16
 XMN   vout   gate_n gnd  gnd  sg13_hv_nmos w=3000u  l=0.45u ng=600   $ 3 mm, standing current near weak inversion
 XMPR  vsense gate_p vin  vin  sg13_hv_pmos w=50u    l=0.4u  ng=5
 XMNR  vsense gate_n gnd  gnd  sg13_hv_nmos w=15u    l=0.45u ng=3
-
-* ------------------------------------------------------------------------------
-* Gate coupling
-* ------------------------------------------------------------------------------
-* Each capacitor returns its current through a common-gate device of the
-* amplifier (comp_p, comp_n), so the gate moves Cc / C_gate times vout.
-
-XCCP  vout   comp_p cap_cmim w=129u l=129u                          $ 25 pF
-XCCN  vout   comp_n cap_cmim w=82u  l=82u                           $ 10 pF
 
 .ends class_ab

@@ -9,7 +9,8 @@ XBIAS  vin gnd iref nb                         bias
 
 * linear regulator
 XOTA   vin gnd iref nb vref fb gate_p gate_n comp_p comp_n ota
-XOUT   vin gnd gate_p gate_n comp_p comp_n vout vsense class_ab
+XOUT   vin gnd gate_p gate_n vout vsense        class_ab
+XCPL   vout comp_p comp_n                       coupling
 XDIV   vout fb gnd                              divider
 
 * current sense

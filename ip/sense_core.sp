@@ -4,7 +4,7 @@
 
 .subckt sense_core vin gnd gate_p gate_n vout pb nb sense
 
-XOUT   vin gnd gate_p gate_n vout vout vout vsense class_ab
+XOUT   vin gnd gate_p gate_n vout vsense        class_ab
 XCCI   vin gnd pb nb vsense vout sense          conveyor
 
 .ends sense_core
