@@ -91,3 +91,63 @@ The cases below were found by reading the plan. Each was checked on the first cu
      - An oscillation at no load passes every row.
      - Holds. The regulation bench disturbs the no-load plateau and prints the peak-to-peak output at its end, held by the project's row ``noload_settle``.
      - ``regulation``
+
+3 Second round: the output stage after the first cut
+====================================================
+
+The first cut measured 248 to 349 mV of ripple and 143 to 178 mV of undershoot, so the plan's output stage, sense path and simulation budget were revised and read again against the specification. The table below keeps each finding of that reading with its failing case, severity, fix and the bench or row that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - At tt and 10 mA the first cut's linear current ran 0.18 to 4.46 mA, its output conductance was 13 to 16 mS, the sink never conducted and the pass gate followed vout at 0.68 V/V, for 288 mV of ripple at 3.05 MHz.
+     - high
+     - A 10 mm pass and 3 mm sink, each with its 1:200 replica, a standing current set by a servo in the amplifier, and current-buffer coupling of both gates through the amplifier's common-gate devices.
+     - ``ripple`` at every corner and in mismatch; project rows ``standing_current``, ``standing_current_switching`` (``class_ab_gout``), ``coupling_pass``, ``coupling_sink`` (``ota_coupling``)
+   * - 11
+     - The sense and decision path was 15 to 20 ns late: the comparator resolved a slowly falling in_n in 17 ns, and the conveyor's x lagged vout by 28 mV at 8 V/us.
+     - high
+     - A loop-free conveyor whose common-gate device follows y through a matched diode, and a comparator that mirrors both inputs into a cross-coupled pair on internal nodes.
+     - project rows ``comparator_delay`` (``comparator_trip``), ``conveyor_tracking`` and ``conveyor_gain`` (``conveyor_gain``), ``switch_delay`` (``power_stage_loads``)
+   * - 12
+     - At ss, -20 C and 1.6 V the amplifier's tail kept 0.18 V against a saturation voltage of 0.20 V.
+     - medium
+     - The tail is mirrored from a local quarter-density diode and the input pair runs at 2 x 40 uA; the least margin is 67 mV at ss_cold and 15 mA.
+     - project row ``amplifier_headroom`` (``ota_headroom`` at ss_cold)
+   * - 13
+     - With the delay the first cut's blocks really have (about 11 ns) and k = 1.2, the ripple reaches 42 mV at ff_hot.
+     - high
+     - Coupling and delay are budgeted block by block; see findings 10 and 11.
+     - ``ripple`` at ff_hot; the delay rows of finding 11
+   * - 14
+     - The revised efficiency budget added up wrongly and missed the doubled switching frequency.
+     - medium
+     - The standing current is capped at 1.5 mA at every corner by the servo's clamp.
+     - ``efficiency`` at every corner; project row ``standing_current`` at 10 mA
+   * - 15
+     - At 6 MHz the first cut's run list grows from 41 to about 70 minutes of CI before the core and faults are added.
+     - medium
+     - Benches are retimed to the servo's settling, project rows share the locked rows' runs, and each bench's CPU time is recorded.
+     - CI wall time of ``.ci/run``; the CPU table of the README
+   * - 16
+     - The inner loops of the coupled gates were never shown, and at 15 mA with the common-gate pole near 20 MHz the pass loop has about 33 degrees.
+     - medium
+     - Each inner loop is measured by double injection at its common-gate device's source.
+     - project rows ``inner_loop_pass_margin`` and ``inner_loop_sink_margin`` at 0, 2 and 15 mA, every corner
+   * - 17
+     - A standing current that falls to zero at no load puts the output pole near 2 MHz at ff_hot and leaves about 33 degrees.
+     - medium
+     - The servo keeps a floor of about 0.2 mA at no load.
+     - ``loop_phase_margin`` at 0 mA at ff_hot; project row ``standing_current`` at 0 mA
+   * - 18
+     - The first cut's output offset had about 19 mV sigma, so 3 sigma exceeded 48 mV although the 8 fixed samples passed.
+     - medium
+     - The input pair is wider and runs at 40 uA per side, and the folding sinks are strong-inversion L = 1 um devices fed from a filtered replica; the ``linear_offset`` bench gives 6.65 mV sigma over 8 samples at tt.
+     - project row ``output_offset_sigma`` (``linear_offset``, 8 samples, sigma); ``vout_mean_mismatch``

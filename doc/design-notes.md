@@ -44,7 +44,59 @@ Transients stopped with "timestep too small" (reported at the supply node) every
 
 ### 1.10 Sink drive of the class-AB stage
 
-A hand estimate showed that a single NMOS follower from the pass gate to the sink gate would leave a standing current of several milliamperes at ff, 85 C and 2.0 V, because the two gate-source drops then overlap. The sink gate therefore sits two gate-source drops below the pass gate, so the sink only conducts once the pass is nearly off. By the same estimate it never conducts at ss, -20 C and 1.6 V, and the stage is then class A with its 50 uA minimum load. Neither version has a bench of its own yet. The plan's adaptive standing current, which would replace this drive, is not built.
+This entry describes the first cut, which the stage of 1.11 replaced. A hand estimate showed that a single NMOS follower from the pass gate to the sink gate would leave a standing current of several milliamperes at ff, 85 C and 2.0 V, because the two gate-source drops then overlap. The sink gate therefore sits two gate-source drops below the pass gate, so the sink only conducts once the pass is nearly off. By the same estimate it never conducts at ss, -20 C and 1.6 V, and the stage is then class A with its 50 uA minimum load. Neither version has a bench of its own yet. The plan's adaptive standing current, which would replace this drive, is not built.
+
+### 1.11 Sink-gate branch imbalance
+
+The top current of the sink gate's common-gate branch was copied from a 4 um single-finger NMOS while the bottom was a 16 um single finger. Narrow-width effects left 1.5 uA more on top. That residue flowed through the 30 kohm gate resistor into the servo's 1:600 diode and held the sink at 4.2 mA at every load at tt. Both now use 4 um fingers, and the copy runs at the bottom's drain voltage through a cascode. The top is kept 3% short, so the residue is drawn out of the diode, where the servo makes it up.
+
+### 1.12 Clamp in the pass replica's source
+
+The clamp of the servo's pass replica first sat in series with its source. In weak inversion its 27 mV drop halved the replica current, so the ratio was near 1:200 instead of 1:100. It now sits in the drain of the y-side mirror (XMQL).
+
+### 1.13 Offset and headroom of the adaptive folded cascode
+
+With adaptive folding current on a 2 x 5 uA input pair, vout sat 17 mV high at tt and 100 mV high at ss at 15 mA, because the tail was in triode and the load mirror's channel-length modulation did the rest. The input pair now runs at 2 x 40 uA, wide, with its tail mirrored from a local quarter-density diode. The load mirror became 400 um x 2 um after an L = 4 um version put XMC1 182 mV into triode at ss_cold.
+
+### 1.14 Servo parked after power-up
+
+With the integrator capacitor tied to vin, the servo node y started high and XMX was off. Only the floor (about 0.5 uA) pulled y down, at about 30 mV/us, so the first whole-circuit ripple and step runs had no standing current at all: 381 mV of ripple and 228 mV of undershoot at tt. A 4 pF capacitor to ground now starts the servo from a strong sink, and a 25 uA limit shared by the sink-replica mirror bounds the overshoot of y. A split capacitor still parked the servo at ss, and a PMOS pull-down from y referenced to the sink gate raised the ff standing current at no load to 0.6 mA, so both were dropped.
+
+### 1.15 Quiescent current read during the servo's settling
+
+With an 8 pF integrator the standing current settled from its strong start with a time constant of about 4 us at no load, and was still near 0.45 mA inside the quiescent bench's window, which read 828 uA. With 4 pF the bench reads 563 to 581 uA at tt.
+
+### 1.16 Folding-sink mismatch
+
+Folding sinks gated straight from the servo node were L = 0.45 um devices in weak inversion. Their 5 to 11% current mismatch gave 47.6 mV of output offset sigma in the `linear_offset` bench (8 samples at tt), with samples at -91 and +73 mV. The adaptive current now comes from a replica on the filtered servo node and is copied into a strong-inversion L = 1 um pair, which gives 6.65 mV.
+
+### 1.17 Coupling lost with the filtered folding sinks
+
+The old folding sinks carried the sink gate's swing at the switching frequency into the folding branch, which raised the pass coupling. Filtering their gate dropped k_pass from 1.81 to 1.20 at tt. The pass capacitor went from 22 to 25 pF (k 1.33 at tt). A larger capacitor needs more common-gate current than the quiescent row allows.
+
+### 1.18 Switching-frequency content in the adaptive bias
+
+Driving the adaptive folding bias from the sink replica, or from the unfiltered servo node, cut the pass inner loop to 28 to 37 degrees, because both nodes swing at the switching frequency. A 100 kohm and 3 pF filter (530 kHz) fixed it.
+
+### 1.19 Comparator deciding on its input nodes
+
+The first comparator decided on in_p and in_n themselves. Each carried 30 fF of wire, and the node that was off sat near vin. On a slow ramp that node had to fall most of a threshold on the excess input current alone before the pair had gain, which took 12 to 14 ns on a 0.3 uA/ns ramp. The comparator now takes both inputs on PMOS diodes and mirrors them 1:2 into a cross-coupled NMOS pair on small internal nodes. A two-diode follower clamps the reference node while the switch runs. The falling trip then starts a few hundred millivolts below the on level, at the cost of a falling trip point raised by 0.3 to 0.7 uA.
+
+### 1.20 Time-step collapse with the new comparator
+
+With only device capacitance on its decision nodes, the new comparator stopped every whole-circuit transient with "timestep too small" (reported at vsup_r) as the pair neared either trip, even with the 1 ns cap (tt, 5.67 us). It did not happen in block benches or with ctrl disconnected from the power stage. It still happened with an ideal buffer between the comparator and ctrl, without the sequencer, with trtol=20, with itl4=100 and with the comparator on an ideal supply. Ground capacitors on both decision nodes move the failure: 9 fF failed at 3.31 us, 12 fF at 6.29 us, and 20 fF or 30 fF ran the 12 us ripple bench at tt without the cap. Either node alone at 30 fF still failed, and 20 fF to vin failed. At ss_cold 20 fF still fails without the cap, so the cap stays. The 20 fF costs about 1.5 ns of comparator delay. In the same setup the first-cut comparator ran without the cap at tt and ss_cold, so 1.9 no longer describes the cause.
+
+### 1.21 Conveyor loop slew
+
+The first conveyor held x at y with an error amplifier biased at 1.25 uA driving a 40 um pass gate with a 55 fF compensation network. The gate slewed at about 9 mV/ns, so x lagged y by 28 mV while vout fell at 8 V/us. The new conveyor has no loop: a common-gate device's gate follows y through a matched diode. The x offset is -12 to +30 mV over 2.5 to 15 uA and -84 to -75 mV at -10 uA, and x lags y by 13 to 15 mV more at 10 V/us.
+
+### 1.22 Conveyor standing-current removal
+
+Taking the standing current out below the cascode left the cascode carrying only the z current, about 2.5 uA at the falling trip, and the copy lagged by 2 ns. Taking it from z keeps the cascode at 12 uA or more, and tracking is 0.6 to 1.5 ns. The two standing sources sit at different drain voltages (x near 1.2 V, z at 0.5 to 1.3 V), so they are 2 um long to keep the mismatch small. The gain at 2.5 uA is still 0.967 at ss_cold and 1.039 at ff_hot.
+
+### 1.23 Comparator trip points
+
+The rising trip is 8.65 to 9.25 uA, probably because the cross devices sit at a lower drain voltage than the diodes. Longer latch devices (0.6 um) moved it only to 9.2 uA at tt and added about 0.8 ns of delay each way. The falling trip sits at 2.83 to 3.24 uA because of the clamp.
 
 ## 2 Attempts at missed rows
 
