@@ -34,8 +34,11 @@ Vrst   rst_n    0       PWL(0 0  50n 0  51n {vlogic})
 Ven    en       0       {vlogic}
 .include $ROOT/benches/sequencer.sp
 
-* macro
-XDUT   vin vlogic 0 iref vref release vout lx hybrid_supply
+* macro, with the divider sensed at the load
+* The loop bench gives Vkelvin an AC amplitude to inject in series with the
+* divider, whose 120 kohm input keeps the injection error below 1%.
+XDUT   vin vlogic 0 iref vref release vout lx kelvin hybrid_supply
+Vkelvin kelvin  vout    0
 
 * inductor, Q of 20 at 1 MHz
 Lout   lx       lmid    22u

@@ -1,19 +1,21 @@
-loop: regulation loop gain, switch idle
+loop: regulation loop gain, switch in hold
 * ==============================================================================
-* loop.sp    Loop gain broken at the divider tap
+* loop.sp    Loop gain broken at the Kelvin sense input
 * ==============================================================================
-* CPU time at tt: 175 s for the three loads, most of it in the operating point search that fails (signoff sim, one thread)
+* Run by settled_ac.py. The hold of 255 clock cycles keeps release low through
+* the power-up, so the operating point is the hold state at every load.
 
 .param iload=0
-Vsup   vsup     0       {vdd}
-.include $ROOT/benches/idle_fixture.sp
+.param hold=255
+Vsup   vsup     0       dc {vdd} PWL(0 0 1u {vdd})
+.include $ROOT/benches/harness.sp
+
+Vset   load_set 0       {iload}
 
 * loop break
-Lbreak fb_div   fb_amp  1k
-Cinj   fb_amp   inj     1
-Vinj   inj      0       dc 0 ac 1
-
-Iload  vout     0       {iload}
+.control
+alter Vkelvin acmag = 1
+.endc
 
 .include $ROOT/benches/measure/loop.sp
 .end

@@ -1,14 +1,14 @@
-psrr: supply rejection at 100 kHz, 0.3 mA, switch idle
+psrr: supply rejection at 100 kHz, 0.3 mA, switch in hold
 * ==============================================================================
 * psrr.sp    Supply rejection at 100 kHz
 * ==============================================================================
-* CPU time at tt: 57 s, most of it in the operating point search that fails (signoff sim, one thread)
+* Run by settled_ac.py, with release held low as in the loop bench.
 
-Vsup   vsup     0       dc {vdd} ac 1
-.include $ROOT/benches/idle_fixture.sp
+.param hold=255
+Vsup   vsup     0       dc {vdd} ac 1 PWL(0 0 1u {vdd})
+.include $ROOT/benches/harness.sp
 
-Vfb    fb_div   fb_amp  0
-Iload  vout     0       0.3m
+Vset   load_set 0       0.3m
 
 .include $ROOT/benches/measure/psrr.sp
 .end

@@ -2,7 +2,7 @@
 * hybrid_supply.sp    Linear-assisted 1.2 V supply macro
 * ==============================================================================
 
-.subckt hybrid_supply vin vlogic gnd iref vref release vout lx
+.subckt hybrid_supply vin vlogic gnd iref vref release vout lx kelvin
 
 * bias
 XBIAS  vin gnd iref nb                         bias
@@ -10,7 +10,7 @@ XBIAS  vin gnd iref nb                         bias
 * linear regulator
 XOTA   vin gnd iref nb vref fb vout gate_p gate_n ota
 XOUT   vin gnd gate_p gate_n vout vsense        class_ab
-XDIV   vout fb gnd                              divider
+XDIV   kelvin fb gnd                            divider
 
 * current sense
 XCCI   vin gnd iref nb vsense vout sense        conveyor
@@ -34,6 +34,7 @@ XWVS   vsense gnd cparasitic c=50f
 XWSN   sense  gnd cparasitic c=30f
 XWIP   in_p   gnd cparasitic c=30f
 XWFB   fb     gnd cparasitic c=20f
+XWKV   kelvin gnd cparasitic c=20f
 XWCT   ctrl   gnd cparasitic c=30f
 
 .ends hybrid_supply

@@ -110,6 +110,19 @@ XCBK  blank      gnd                              cap_cmim     w=5u     l=5u    
 XPBK2 blank_b    blank      vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNBK2 blank_b    blank      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
+* idle limit, about 0.7 us without a request
+* Clears the armed latch and the detector hold, so that hold and idle have one
+* state, also in DC and at power-up. The inductor current set up by the longest
+* pmos phase has decayed through the nmos well before it expires.
+XPIT0 idle_head  pb         vin        vin        sg13_hv_pmos w=1u     l=4u                $ about 0.5 uA
+XPIT1 idle_ramp  req        idle_head  vin        sg13_hv_pmos w=1u     l=0.4u
+XNIT1 idle_ramp  req        gnd        gnd        sg13_hv_nmos w=2u     l=0.45u
+XCIT  idle_ramp  gnd                              cap_cmim     w=14u    l=14u               $ 0.35 pF
+XPIT2 idle_b     idle_ramp  vin        vin        sg13_hv_pmos w=1u     l=0.4u
+XNIT2 idle_b     idle_ramp  gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XPIT3 idle       idle_b     vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNIT3 idle       idle_b     gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
 * ------------------------------------------------------------------------------
 * Armed latch
 * ------------------------------------------------------------------------------
@@ -120,11 +133,13 @@ XPZT1 trip0      lx_neg     vin        vin        sg13_hv_pmos w=4u     l=0.4u
 XNZT0 trip       blank_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XNZT1 trip       lx_neg     gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
-* set by the pmos gate, cleared by the trip
-XPAL0 armed      trip       al0        vin        sg13_hv_pmos w=4u     l=0.4u
-XPAL1 al0        armed_b    vin        vin        sg13_hv_pmos w=4u     l=0.4u
+* set by the pmos gate, cleared by the trip or the idle limit
+XPAL0 armed      trip       al0        vin        sg13_hv_pmos w=6u     l=0.4u
+XPAL1 al0        armed_b    al2        vin        sg13_hv_pmos w=6u     l=0.4u
+XPAL4 al2        idle       vin        vin        sg13_hv_pmos w=6u     l=0.4u
 XNAL0 armed      trip       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XNAL1 armed      armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNAL4 armed      idle       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XPAL2 armed_b    p_on       al1        vin        sg13_hv_pmos w=4u     l=0.4u
 XPAL3 al1        armed      vin        vin        sg13_hv_pmos w=4u     l=0.4u
 XNAL2 armed_b    p_on       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
@@ -188,6 +203,7 @@ XNZM  drain      hold       src        gnd        sg13_hv_nmos w=40u    l=1u    
 XCZH  hold       gnd                              cap_cmim     w=40u    l=40u               $ 2.4 pF against switch charge
 XNZH  c1         az         hold       gnd        sg13_hv_nmos w=1u     l=0.45u             $ pair passes the mid-supply hold level at ss_cold
 XPZH  c1         az_b       hold       vin        sg13_hv_pmos w=2u     l=0.4u
+XNZR  hold       idle       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u             $ clears the hold once idle
 XNZG  src        src_gnd    gnd        gnd        sg13_hv_nmos w=10u    l=0.45u             $ matches XNZL
 XRZ   src        src_r      gnd                   rppd         w=3.5u   l=0.5u              $ 1.1 mV, opens above zero at ss_cold
 XNZL  src_r      cmp        lx         gnd        sg13_hv_nmos w=10u    l=0.45u

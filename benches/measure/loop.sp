@@ -5,7 +5,7 @@
 .control
 op
 ac dec 40 1k 1g
-let loop_gain = -v(fb_div)/v(fb_amp)
+let loop_gain = -v(vout)/v(kelvin)
 let gain_db   = db(loop_gain)
 let phase_deg = 180/pi*cph(loop_gain)
 meas ac f_unity when gain_db=0 fall=1

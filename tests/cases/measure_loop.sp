@@ -9,10 +9,10 @@ measure_loop: integrator at 1 MHz with poles at 1 and 10 MHz
 * expect gm_db   20.83  0.1
 
 * loop input
-Vamp   fb_amp   0       dc 0 ac 1
+Vamp   kelvin   0       dc 0 ac 1
 
 * integrator, 1 mS into 159.15 pF
-Gint   0        int     fb_amp  0       1m
+Gint   0        int     kelvin  0       1m
 Cint   int      0       159.1549p
 Rint   int      0       1e12
 
@@ -27,7 +27,7 @@ Rp2    p2       0       1k
 Cp2    p2       0       15.91549p
 
 * return at the divider tap, inverted as in the closed loop
-Eret   fb_div   0       p2      0       -1
+Eret   vout     0       p2      0       -1
 
 .include $ROOT/benches/measure/loop.sp
 .end
