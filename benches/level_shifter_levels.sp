@@ -33,11 +33,17 @@ Ven       en         0  PWL(0 0 2.02u 0 2.021u {vlogic} 3.52u {vlogic} 3.521u 0)
 * Shifters and loads
 * ------------------------------------------------------------------------------
 
+* Each output drives the enable gates of the power stage (request gate pair),
+* whose pmos bulk at vin couples the ramp into out.
 Xls       vin      vlogic      0  release  out      level_shifter
-Cout      out      0  50f
+Xlp       next     out      vin      vin      sg13_hv_pmos w=2u  l=0.4u
+Xln       next     out      0        0        sg13_hv_nmos w=2u  l=0.45u
+Cwire     out      0        20f
 
 Xls_off   vin_off  vlogic_off  0  0        out_off  level_shifter
-Cout_off  out_off  0  50f
+Xlp_off   next_off out_off  vin_off  vin_off  sg13_hv_pmos w=2u  l=0.4u
+Xln_off   next_off out_off  0        0        sg13_hv_nmos w=2u  l=0.45u
+Cwire_off out_off  0        20f
 
 .control
 save v(vin) v(vlogic) v(release) v(out) v(out_off) i(Vvin) i(Vlogic)
@@ -74,6 +80,7 @@ let idd_low_na     = idd_low * 1e9
 let idd_high_na    = idd_high * 1e9
 print out_low_max_v out_high_v delay_rise_ns delay_fall_ns idd_static_na
 print out_low_ramp out_low_after out_low_off idd_low_na idd_high_na
+rusage time
 .endc
 
 .end

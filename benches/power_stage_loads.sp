@@ -6,9 +6,9 @@ Power stage at three loads, in hold and at start-up
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/power_stage.sp
 
-* A 100 Gohm shunt on every node is added, because the operating point of the
-* block does not converge without it.
-.option rshunt=1e11
+* Every case starts from a power-up (uic), because the operating point of the
+* block does not converge reliably. The first microsecond lets the idle limit
+* bring the armed latch to its hold state before the first pulse.
 
 * ------------------------------------------------------------------------------
 * Cases
@@ -27,7 +27,7 @@ Power stage at three loads, in hold and at start-up
 .param period_heavy  = 143n
 .param duty_heavy    = {1.32/vdd}
 .param ramp_heavy    = {363n/(vdd-1.335)}
-.param start         = 100n
+.param start         = 1u
 .param hold_start    = {start + ramp_heavy + 1.9u}
 .param ramp_time     = 5u
 
@@ -35,6 +35,7 @@ Power stage at three loads, in hold and at start-up
 .csparam period_light  = {period_light}
 .csparam period_medium = {period_medium}
 .csparam hold_start    = {hold_start}
+.csparam start         = {start}
 
 Vsel  sel  0 1
 
@@ -91,13 +92,13 @@ let vh = vddc - 0.5
 * ------------------------------------------------------------------------------
 
 * three pulses, then idle
-let t_end  = 100e-9 + 3*period_light
+let t_end  = start + 3*period_light
 let t_stop = t_end + 600e-9
-tran 0.1n $&t_stop
-meas tran t_nmos  when v(xdut.ng)=0.5 fall=3 > /dev/null
+tran 0.1n $&t_stop uic
+meas tran t_nmos  when v(xdut.ng)=0.5 fall=3 from=$&start > /dev/null
 meas tran izcd_light_ma find i(Lind) at=$&t_nmos > /dev/null
 let izcd_light_ma = izcd_light_ma * 1e3
-meas tran lx_min_light_v min v(lx) from=100n to=$&t_stop > /dev/null
+meas tran lx_min_light_v min v(lx) from=$&start to=$&t_stop > /dev/null
 let t_ring     = t_nmos + 50e-9
 let t_ring_end = t_nmos + 250e-9
 meas tran lx_top max v(lx) from=$&t_ring to=$&t_ring_end > /dev/null
@@ -108,9 +109,9 @@ meas tran iq_idle_ua avg i(Vblk) from=$&t_idle to=$&t_stop > /dev/null
 let iq_idle_ua = iq_idle_ua * 1e6
 let p_block  = v(vin_ps)*i(Vblk)
 let p_switch = v(lx)*i(Lind)
-meas tran p_in  avg p_block  from=100n to=$&t_end > /dev/null
-meas tran p_lx  avg p_switch from=100n to=$&t_end > /dev/null
-meas tran il_avg_light_ma avg i(Lind) from=100n to=$&t_end > /dev/null
+meas tran p_in  avg p_block  from=$&start to=$&t_end > /dev/null
+meas tran p_lx  avg p_switch from=$&start to=$&t_end > /dev/null
+meas tran il_avg_light_ma avg i(Lind) from=$&start to=$&t_end > /dev/null
 let loss_light_mw   = (p_in - p_lx) * 1e3
 let il_avg_light_ma = il_avg_light_ma * 1e3
 print izcd_light_ma lx_min_light_v ring_light_mv iq_idle_ua loss_light_mw il_avg_light_ma
@@ -120,23 +121,23 @@ print izcd_light_ma lx_min_light_v ring_light_mv iq_idle_ua loss_light_mw il_avg
 * ------------------------------------------------------------------------------
 
 alter Vsel dc=2
-let t_end  = 100e-9 + 3*period_medium
+let t_end  = start + 3*period_medium
 let t_stop = t_end + 300e-9
-tran 0.1n $&t_stop
-meas tran t_nmos  when v(xdut.ng)=0.5 fall=3 > /dev/null
+tran 0.1n $&t_stop uic
+meas tran t_nmos  when v(xdut.ng)=0.5 fall=3 from=$&start > /dev/null
 meas tran izcd_ma find i(Lind) at=$&t_nmos > /dev/null
 * lead over the zero crossing, from the down-slope just before the opening
 let t_slope = t_nmos - 20e-9
 meas tran il_slope find i(Lind) at=$&t_slope > /dev/null
 let zcd_lead_ns = izcd_ma / (il_slope - izcd_ma) * 20
 let izcd_ma     = izcd_ma * 1e3
-meas tran lx_min_medium_v min v(lx) from=100n to=$&t_stop > /dev/null
+meas tran lx_min_medium_v min v(lx) from=$&start to=$&t_stop > /dev/null
 let t_ring     = t_nmos + 50e-9
 let t_ring_end = t_nmos + 250e-9
 meas tran lx_top max v(lx) from=$&t_ring to=$&t_ring_end > /dev/null
 meas tran lx_bot min v(lx) from=$&t_ring to=$&t_ring_end > /dev/null
 let ring_medium_mv = (lx_top - lx_bot) * 1e3
-meas tran il_avg_medium_ma avg i(Lind) from=100n to=$&t_end > /dev/null
+meas tran il_avg_medium_ma avg i(Lind) from=$&start to=$&t_end > /dev/null
 let il_avg_medium_ma = il_avg_medium_ma * 1e3
 print izcd_ma zcd_lead_ns lx_min_medium_v ring_medium_mv il_avg_medium_ma
 
@@ -146,7 +147,7 @@ print izcd_ma zcd_lead_ns lx_min_medium_v ring_medium_mv il_avg_medium_ma
 
 alter Vsel dc=3
 let t_stop = hold_start + 600e-9
-tran 0.1n $&t_stop
+tran 0.1n $&t_stop uic
 * a late cycle before hold
 let t_from = hold_start - 400e-9
 meas tran t_poff  when v(xdut.pg)=$&vh rise=1 from=$&t_from > /dev/null
@@ -173,13 +174,19 @@ let t_from = hold_start + 10e-9
 meas tran lx_min_hold_v min v(lx) from=$&hold_start to=$&t_stop > /dev/null
 meas tran pg_min_hold_v min v(xdut.pg) from=$&t_from to=$&t_stop > /dev/null
 print hold_decay_ns lx_min_hold_v pg_min_hold_v
+let delay_from = hold_start - 400e-9
+.endc
+
+.include $ROOT/benches/measure/switch_delay.sp
+
+.control
 
 * ------------------------------------------------------------------------------
 * Supply ramp with enable low
 * ------------------------------------------------------------------------------
 
 alter Vsel dc=4
-tran 0.5n 5.5u
+tran 0.5n 5.5u uic
 meas tran il_max max i(Lind) from=0 to=5.5u > /dev/null
 meas tran il_min min i(Lind) from=0 to=5.5u > /dev/null
 let il_peak_ramp_ma = (abs(il_max) + abs(il_min) + abs(abs(il_max) - abs(il_min))) * 0.5e3
@@ -188,6 +195,7 @@ meas tran vsg_max_ramp_v max vsg from=0 to=5.5u > /dev/null
 meas tran iq_ramp_ua avg i(Vblk) from=5.3u to=5.5u > /dev/null
 let iq_ramp_ua = iq_ramp_ua * 1e6
 print il_peak_ramp_ma vsg_max_ramp_v iq_ramp_ua
+rusage time
 .endc
 
 .end

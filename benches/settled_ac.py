@@ -8,6 +8,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -101,7 +102,7 @@ def main():
         sys.exit("settled_ac.py: the power-up transient failed")
     for line in result.stdout.splitlines():
         if line.startswith("Total analysis time"):
-            print("power-up transient, analysis time in seconds:", line.split("=")[-1].strip())
+            print("Power-up transient:", line.split("=")[-1].strip(), "s of analysis")
 
     # the deck's own analyses from the settled state
     analysis = workdir / "analysis.sp"
@@ -113,6 +114,8 @@ def main():
     for line in result.stdout.splitlines():
         if "co-simulator" not in line:
             print(line)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of both ngspice runs: {cpu.ru_utime + cpu.ru_stime:.1f} s")
     if result.returncode != 0 or "could not be simulated" in result.stdout:
         sys.stderr.write(result.stderr[-2000:])
         sys.exit("settled_ac.py: the operating point from the settled state failed")

@@ -4,6 +4,8 @@
 * A keeper gated by in holds xb at vin while in is low, with or without
 * vlogic, so out has a single low state through a vin ramp. Its leakage
 * against MN1 is the only static current, and only while in is high.
+* Below about 0.7 V of vin every device is off and the nodes follow vin through
+* their junction capacitance. CHLD ties out to ground so it stays low there.
 
 .subckt level_shifter vin vlogic gnd in out
 
@@ -28,5 +30,6 @@ XMP4  xo   x    vin    vin    sg13_hv_pmos w=1u   l=0.4u
 XMN4  xo   x    gnd    gnd    sg13_hv_nmos w=0.5u l=0.45u
 XMP5  out  xo   vin    vin    sg13_hv_pmos w=4u   l=0.4u   $ drives the 50 fF enable load
 XMN5  out  xo   gnd    gnd    sg13_hv_nmos w=2u   l=0.45u
+XCHLD out  gnd                cap_cmim     w=10u  l=10u    $ 0.15 pF, ten times the coupling to vin
 
 .ends level_shifter

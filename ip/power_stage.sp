@@ -58,17 +58,21 @@ XNPS1 p_off      p_on       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 * Nmos switch driver
 * ------------------------------------------------------------------------------
 
-* armed, pmos off, no request, and lx low or timed out
+* armed, pmos off, no request, and lx low, timed out or already on
+* n_on holds the switch on once it has closed, because lx then sits only a
+* few millivolts below ground and lx_low would release it.
 XPNC0 non_b      armed      vin        vin        sg13_hv_pmos w=6u     l=0.4u              $ wide for the four-high stack
 XPNC1 non_b      p_off      vin        vin        sg13_hv_pmos w=6u     l=0.4u
 XPNC2 non_b      req_b      vin        vin        sg13_hv_pmos w=6u     l=0.4u
 XPNC3 non_b      lx_low     nc0        vin        sg13_hv_pmos w=6u     l=0.4u
-XPNC4 nc0        timeout    vin        vin        sg13_hv_pmos w=6u     l=0.4u
+XPNC4 nc0        timeout    nc4        vin        sg13_hv_pmos w=6u     l=0.4u
+XPNC5 nc4        n_on       vin        vin        sg13_hv_pmos w=6u     l=0.4u
 XNNC0 non_b      armed      nc1        gnd        sg13_hv_nmos w=6u     l=0.45u
 XNNC1 nc1        p_off      nc2        gnd        sg13_hv_nmos w=6u     l=0.45u
 XNNC2 nc2        req_b      nc3        gnd        sg13_hv_nmos w=6u     l=0.45u
 XNNC3 nc3        lx_low     gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
 XNNC4 nc3        timeout    gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
+XNNC5 nc3        n_on       gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
 
 * taper
 XPND1 n1         non_b      vin        vin        sg13_hv_pmos w=8u     l=0.4u              $ taper of about 5 to the switch gate
@@ -84,10 +88,21 @@ XNNS0 n_off      ng         gnd        gnd        sg13_hv_nmos w=8u     l=0.45u 
 XPNS1 n_on       n_off      vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNNS1 n_on       n_off      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
-* lx sense, powered while armed
-XPLX0 lx_low     lx         lx0        vin        sg13_hv_pmos w=10u    l=0.4u              $ trips near 1 V
-XPLX1 lx0        armed_b    vin        vin        sg13_hv_pmos w=10u    l=0.4u
-XNLX0 lx_low     lx         gnd        gnd        sg13_hv_nmos w=4u     l=0.45u
+* lx below ground, common gate against a matched diode, powered while armed
+* Its supply is kept apart from zsup, because its current changes with lx and
+* would move the detector's current sources between hold and compare.
+XPLS  lx_sup     armed_b    vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNLSD lx_sup     armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XPLB0 lx_ref     pb         lx_sup     vin        sg13_hv_pmos w=4u     l=1u                $ 5 uA
+XNLR  lx_ref     lx_ref     gnd        gnd        sg13_hv_nmos w=4u     l=0.45u             $ matches XNLS
+XPLB1 lx_det     pb         lx_sup     vin        sg13_hv_pmos w=8u     l=1u     ng=2       $ 10 uA, so lx_det falls near 40 mV below ground
+XNLS  lx_det     lx_ref     lx         gnd        sg13_hv_nmos w=4u     l=0.45u
+XNLR0 lx_ref     armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNLD0 lx_det     armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+XPLX0 lx_low     lx_det     lx0        vin        sg13_hv_pmos w=4u     l=0.4u
+XPLX1 lx0        armed_b    vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNLX0 lx_low     lx_det     gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XNLX1 lx_low     armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
 * ------------------------------------------------------------------------------
@@ -112,16 +127,15 @@ XNBK2 blank_b    blank      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
 * idle limit, about 0.7 us without a request
 * Clears the armed latch and the detector hold, so that hold and idle have one
-* state, also in DC and at power-up. The inductor current set up by the longest
-* pmos phase has decayed through the nmos well before it expires.
-XPIT0 idle_head  pb         vin        vin        sg13_hv_pmos w=1u     l=4u                $ about 0.5 uA
-XPIT1 idle_ramp  req        idle_head  vin        sg13_hv_pmos w=1u     l=0.4u
-XNIT1 idle_ramp  req        gnd        gnd        sg13_hv_nmos w=2u     l=0.45u
+* state, also in DC. The inductor current set up by the longest pmos phase has
+* decayed through the nmos well before it expires. A request charges the ramp
+* and idle discharges it, so it starts expired at power-up.
+XPIT1 idle_ramp  req_b      vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNIT1 idle_ramp  req_b      idle_tail  gnd        sg13_hv_nmos w=1u     l=0.45u
+XNIT0 idle_tail  nb         gnd        gnd        sg13_hv_nmos w=1u     l=4u                $ about 0.6 uA
 XCIT  idle_ramp  gnd                              cap_cmim     w=14u    l=14u               $ 0.35 pF
-XPIT2 idle_b     idle_ramp  vin        vin        sg13_hv_pmos w=1u     l=0.4u
-XNIT2 idle_b     idle_ramp  gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
-XPIT3 idle       idle_b     vin        vin        sg13_hv_pmos w=2u     l=0.4u
-XNIT3 idle       idle_b     gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XPIT2 idle       idle_ramp  vin        vin        sg13_hv_pmos w=1u     l=0.4u
+XNIT2 idle       idle_ramp  gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
 * ------------------------------------------------------------------------------
 * Armed latch
