@@ -37,12 +37,12 @@ Ven       en         0  PWL(0 0 2.02u 0 2.021u {vlogic} 3.52u {vlogic} 3.521u 0)
 * whose pmos bulk at vin couples the ramp into out.
 Xls       vin      vlogic      0  release  out      level_shifter
 Xlp       next     out      vin      vin      sg13_hv_pmos w=2u  l=0.4u
-Xln       next     out      0        0        sg13_hv_nmos w=2u  l=0.45u
+Xln       next     out      0        0        sg13_hv_nmos w=8u  l=0.45u
 Cwire     out      0        20f
 
 Xls_off   vin_off  vlogic_off  0  0        out_off  level_shifter
 Xlp_off   next_off out_off  vin_off  vin_off  sg13_hv_pmos w=2u  l=0.4u
-Xln_off   next_off out_off  0        0        sg13_hv_nmos w=2u  l=0.45u
+Xln_off   next_off out_off  0        0        sg13_hv_nmos w=8u  l=0.45u
 Cwire_off out_off  0        20f
 
 .control

@@ -23,10 +23,10 @@ XPDMP lx         damp       vout       vin        sg13_hv_pmos w=80u    l=0.4u  
 * Request
 * ------------------------------------------------------------------------------
 
-XPRQ0 req_b      ctrl       vin        vin        sg13_hv_pmos w=2u     l=0.4u
-XPRQ1 req_b      enable     vin        vin        sg13_hv_pmos w=2u     l=0.4u
-XNRQ0 req_b      ctrl       rq         gnd        sg13_hv_nmos w=2u     l=0.45u
-XNRQ1 rq         enable     gnd        gnd        sg13_hv_nmos w=2u     l=0.45u
+XPRQ0 req_b      ctrl       vin        vin        sg13_hv_pmos w=8u     l=0.4u
+XPRQ1 req_b      enable     vin        vin        sg13_hv_pmos w=2u     l=0.4u              $ narrow, since its bulk couples the vin ramp into enable
+XNRQ0 req_b      ctrl       rq         gnd        sg13_hv_nmos w=8u     l=0.45u             $ req_b drives about 70 um of gates
+XNRQ1 rq         enable     gnd        gnd        sg13_hv_nmos w=8u     l=0.45u
 XPRQ2 req        req_b      vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNRQ2 req        req_b      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
@@ -35,18 +35,18 @@ XNRQ2 req        req_b      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 * ------------------------------------------------------------------------------
 
 * request, once ng is low
-XPPC0 pon        req_b      pc         vin        sg13_hv_pmos w=8u     l=0.4u
-XPPC1 pc         ng         vin        vin        sg13_hv_pmos w=8u     l=0.4u
-XNPC0 pon        req_b      gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
-XNPC1 pon        ng         gnd        gnd        sg13_hv_nmos w=8u     l=0.45u             $ trips near one threshold
+XPPC0 pon        req_b      pc         vin        sg13_hv_pmos w=24u    l=0.4u
+XPPC1 pc         ng         vin        vin        sg13_hv_pmos w=24u    l=0.4u
+XNPC0 pon        req_b      gnd        gnd        sg13_hv_nmos w=12u    l=0.45u
+XNPC1 pon        ng         gnd        gnd        sg13_hv_nmos w=24u    l=0.45u             $ trips near one threshold
 
 * taper
-XPPD1 p1         pon        vin        vin        sg13_hv_pmos w=8u     l=0.4u              $ taper of about 6 to the switch gate
-XNPD1 p1         pon        gnd        gnd        sg13_hv_nmos w=4u     l=0.45u
-XPPD2 p2         p1         vin        vin        sg13_hv_pmos w=48u    l=0.4u   ng=4
-XNPD2 p2         p1         gnd        gnd        sg13_hv_nmos w=24u    l=0.45u  ng=2
+XPPD1 p1         pon        vin        vin        sg13_hv_pmos w=24u    l=0.4u              $ wide early stages, for 3.5 ns from ctrl to lx at ss_cold
+XNPD1 p1         pon        gnd        gnd        sg13_hv_nmos w=12u    l=0.45u
+XPPD2 p2         p1         vin        vin        sg13_hv_pmos w=96u    l=0.4u   ng=8
+XNPD2 p2         p1         gnd        gnd        sg13_hv_nmos w=48u    l=0.45u  ng=4
 XPPD3 pg         p2         vin        vin        sg13_hv_pmos w=320u   l=0.4u   ng=32      $ 8 pF gate
-XNPD3 pg         p2         gnd        gnd        sg13_hv_nmos w=160u   l=0.45u  ng=16
+XNPD3 pg         p2         gnd        gnd        sg13_hv_nmos w=200u   l=0.45u  ng=20
 
 * pg sense
 XPPS0 p_on       pg         vin        vin        sg13_hv_pmos w=4u     l=0.4u              $ mid-supply trip
@@ -63,7 +63,7 @@ XNPS1 p_off      p_on       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 * few millivolts below ground and lx_low would release it.
 XPNC0 non_b      armed      vin        vin        sg13_hv_pmos w=6u     l=0.4u              $ wide for the four-high stack
 XPNC1 non_b      p_off      vin        vin        sg13_hv_pmos w=6u     l=0.4u
-XPNC2 non_b      req_b      vin        vin        sg13_hv_pmos w=6u     l=0.4u
+XPNC2 non_b      req_b      vin        vin        sg13_hv_pmos w=12u    l=0.4u              $ starts the turn-on edge
 XPNC3 non_b      lx_low     nc0        vin        sg13_hv_pmos w=6u     l=0.4u
 XPNC4 nc0        timeout    nc4        vin        sg13_hv_pmos w=6u     l=0.4u
 XPNC5 nc4        n_on       vin        vin        sg13_hv_pmos w=6u     l=0.4u
@@ -75,12 +75,12 @@ XNNC4 nc3        timeout    gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
 XNNC5 nc3        n_on       gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
 
 * taper
-XPND1 n1         non_b      vin        vin        sg13_hv_pmos w=8u     l=0.4u              $ taper of about 5 to the switch gate
-XNND1 n1         non_b      gnd        gnd        sg13_hv_nmos w=4u     l=0.45u
-XPND2 n2         n1         vin        vin        sg13_hv_pmos w=40u    l=0.4u   ng=4
-XNND2 n2         n1         gnd        gnd        sg13_hv_nmos w=20u    l=0.45u  ng=2
+XPND1 n1         non_b      vin        vin        sg13_hv_pmos w=16u    l=0.4u              $ wide early stages, as in the pmos driver
+XNND1 n1         non_b      gnd        gnd        sg13_hv_nmos w=12u    l=0.45u
+XPND2 n2         n1         vin        vin        sg13_hv_pmos w=120u   l=0.4u   ng=12
+XNND2 n2         n1         gnd        gnd        sg13_hv_nmos w=60u    l=0.45u  ng=6
 XPND3 ng         n2         vin        vin        sg13_hv_pmos w=200u   l=0.4u   ng=20      $ 3 pF gate
-XNND3 ng         n2         gnd        gnd        sg13_hv_nmos w=100u   l=0.45u  ng=10
+XNND3 ng         n2         gnd        gnd        sg13_hv_nmos w=160u   l=0.45u  ng=16             $ fast turn-off, which the pmos waits for
 
 * ng sense
 XPNS0 n_off      ng         vin        vin        sg13_hv_pmos w=1u     l=0.4u
