@@ -36,7 +36,8 @@ Ven    en       0       {vlogic}
 
 * macro, with the divider sensed at the load
 * The loop bench gives Vkelvin an AC amplitude to inject in series with the
-* divider, whose 120 kohm input keeps the injection error below 1%.
+* divider. Its 120 kohm input keeps the injection error below 1% near the
+* crossover, where the 500 pF sets the output impedance.
 XDUT   vin vlogic 0 iref vref release vout lx kelvin hybrid_supply
 Vkelvin kelvin  vout    0
 

@@ -7,8 +7,8 @@ Power stage at three loads, in hold and at start-up
 .include $ROOT/ip/power_stage.sp
 
 * Every case starts from a power-up (uic), because the operating point of the
-* block does not converge reliably. The first microsecond lets the idle limit
-* bring the armed latch to its hold state before the first pulse.
+* block does not converge reliably. The first microsecond lets the bias and
+* the switch node settle before the first pulse.
 
 * ------------------------------------------------------------------------------
 * Cases
