@@ -125,7 +125,7 @@ XCBK  blank      gnd                              cap_cmim     w=5u     l=5u    
 XPBK2 blank_b    blank      vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNBK2 blank_b    blank      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
-* idle limit, about 0.7 us without a request
+* idle limit, 0.5 to 0.8 us without a request
 * Clears the armed latch and the detector hold, so that hold and idle have one
 * state, also in DC. The inductor current set up by the longest pmos phase has
 * decayed through the nmos well before it expires. A request charges the ramp
@@ -133,9 +133,9 @@ XNBK2 blank_b    blank      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XPIT1 idle_ramp  req_b      vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNIT1 idle_ramp  req_b      idle_tail  gnd        sg13_hv_nmos w=1u     l=0.45u
 XNIT0 idle_tail  nb         gnd        gnd        sg13_hv_nmos w=1u     l=4u                $ about 0.6 uA
-XCIT  idle_ramp  gnd                              cap_cmim     w=14u    l=14u               $ 0.35 pF
-XPIT2 idle       idle_ramp  vin        vin        sg13_hv_pmos w=1u     l=0.4u
-XNIT2 idle       idle_ramp  gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XCIT  idle_ramp  gnd                              cap_cmim     w=18u    l=18u               $ 0.55 pF
+XPIT2 idle       idle_ramp  vin        vin        sg13_hv_pmos w=1u     l=2u                $ long, to limit the crossover current on the slow ramp
+XNIT2 idle       idle_ramp  gnd        gnd        sg13_hv_nmos w=1u     l=2u
 
 * ------------------------------------------------------------------------------
 * Armed latch
