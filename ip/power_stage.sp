@@ -125,7 +125,7 @@ XCBK  blank      gnd                              cap_cmim     w=5u     l=5u    
 XPBK2 blank_b    blank      vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNBK2 blank_b    blank      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
-* idle limit, 0.5 to 0.8 us without a request
+* idle limit, 0.7 to 0.9 us without a request
 * Clears the armed latch and the detector hold, so that hold and idle have one
 * state, also in DC. The inductor current set up by the longest pmos phase has
 * decayed through the nmos well before it expires. A request charges the ramp
