@@ -23,10 +23,10 @@ XPDMP lx         damp       vout       vin        sg13_hv_pmos w=80u    l=0.4u  
 * Request
 * ------------------------------------------------------------------------------
 
-XPRQ0 req_b      ctrl       vin        vin        sg13_hv_pmos w=2u     l=0.4u
-XPRQ1 req_b      enable     vin        vin        sg13_hv_pmos w=2u     l=0.4u
-XNRQ0 req_b      ctrl       rq         gnd        sg13_hv_nmos w=2u     l=0.45u
-XNRQ1 rq         enable     gnd        gnd        sg13_hv_nmos w=2u     l=0.45u
+XPRQ0 req_b      ctrl       vin        vin        sg13_hv_pmos w=8u     l=0.4u
+XPRQ1 req_b      enable     vin        vin        sg13_hv_pmos w=2u     l=0.4u              $ narrow, since its bulk couples the vin ramp into enable
+XNRQ0 req_b      ctrl       rq         gnd        sg13_hv_nmos w=8u     l=0.45u             $ req_b drives about 70 um of gates
+XNRQ1 rq         enable     gnd        gnd        sg13_hv_nmos w=8u     l=0.45u
 XPRQ2 req        req_b      vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNRQ2 req        req_b      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
@@ -35,18 +35,18 @@ XNRQ2 req        req_b      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 * ------------------------------------------------------------------------------
 
 * request, once ng is low
-XPPC0 pon        req_b      pc         vin        sg13_hv_pmos w=8u     l=0.4u
-XPPC1 pc         ng         vin        vin        sg13_hv_pmos w=8u     l=0.4u
-XNPC0 pon        req_b      gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
-XNPC1 pon        ng         gnd        gnd        sg13_hv_nmos w=8u     l=0.45u             $ trips near one threshold
+XPPC0 pon        req_b      pc         vin        sg13_hv_pmos w=24u    l=0.4u
+XPPC1 pc         ng         vin        vin        sg13_hv_pmos w=24u    l=0.4u
+XNPC0 pon        req_b      gnd        gnd        sg13_hv_nmos w=12u    l=0.45u
+XNPC1 pon        ng         gnd        gnd        sg13_hv_nmos w=24u    l=0.45u             $ trips near one threshold
 
 * taper
-XPPD1 p1         pon        vin        vin        sg13_hv_pmos w=8u     l=0.4u              $ taper of about 6 to the switch gate
-XNPD1 p1         pon        gnd        gnd        sg13_hv_nmos w=4u     l=0.45u
-XPPD2 p2         p1         vin        vin        sg13_hv_pmos w=48u    l=0.4u   ng=4
-XNPD2 p2         p1         gnd        gnd        sg13_hv_nmos w=24u    l=0.45u  ng=2
+XPPD1 p1         pon        vin        vin        sg13_hv_pmos w=24u    l=0.4u              $ wide early stages, for 3.5 ns from ctrl to lx at ss_cold
+XNPD1 p1         pon        gnd        gnd        sg13_hv_nmos w=12u    l=0.45u
+XPPD2 p2         p1         vin        vin        sg13_hv_pmos w=96u    l=0.4u   ng=8
+XNPD2 p2         p1         gnd        gnd        sg13_hv_nmos w=48u    l=0.45u  ng=4
 XPPD3 pg         p2         vin        vin        sg13_hv_pmos w=320u   l=0.4u   ng=32      $ 8 pF gate
-XNPD3 pg         p2         gnd        gnd        sg13_hv_nmos w=160u   l=0.45u  ng=16
+XNPD3 pg         p2         gnd        gnd        sg13_hv_nmos w=200u   l=0.45u  ng=20
 
 * pg sense
 XPPS0 p_on       pg         vin        vin        sg13_hv_pmos w=4u     l=0.4u              $ mid-supply trip
@@ -58,25 +58,29 @@ XNPS1 p_off      p_on       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 * Nmos switch driver
 * ------------------------------------------------------------------------------
 
-* armed, pmos off, no request, and lx low or timed out
+* armed, pmos off, no request, and lx low, timed out or already on
+* n_on holds the switch on once it has closed, because lx then sits only a
+* few millivolts below ground and lx_low would release it.
 XPNC0 non_b      armed      vin        vin        sg13_hv_pmos w=6u     l=0.4u              $ wide for the four-high stack
 XPNC1 non_b      p_off      vin        vin        sg13_hv_pmos w=6u     l=0.4u
-XPNC2 non_b      req_b      vin        vin        sg13_hv_pmos w=6u     l=0.4u
+XPNC2 non_b      req_b      vin        vin        sg13_hv_pmos w=12u    l=0.4u              $ starts the turn-on edge
 XPNC3 non_b      lx_low     nc0        vin        sg13_hv_pmos w=6u     l=0.4u
-XPNC4 nc0        timeout    vin        vin        sg13_hv_pmos w=6u     l=0.4u
+XPNC4 nc0        timeout    nc4        vin        sg13_hv_pmos w=6u     l=0.4u
+XPNC5 nc4        n_on       vin        vin        sg13_hv_pmos w=6u     l=0.4u
 XNNC0 non_b      armed      nc1        gnd        sg13_hv_nmos w=6u     l=0.45u
 XNNC1 nc1        p_off      nc2        gnd        sg13_hv_nmos w=6u     l=0.45u
 XNNC2 nc2        req_b      nc3        gnd        sg13_hv_nmos w=6u     l=0.45u
 XNNC3 nc3        lx_low     gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
 XNNC4 nc3        timeout    gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
+XNNC5 nc3        n_on       gnd        gnd        sg13_hv_nmos w=6u     l=0.45u
 
 * taper
-XPND1 n1         non_b      vin        vin        sg13_hv_pmos w=8u     l=0.4u              $ taper of about 5 to the switch gate
-XNND1 n1         non_b      gnd        gnd        sg13_hv_nmos w=4u     l=0.45u
-XPND2 n2         n1         vin        vin        sg13_hv_pmos w=40u    l=0.4u   ng=4
-XNND2 n2         n1         gnd        gnd        sg13_hv_nmos w=20u    l=0.45u  ng=2
+XPND1 n1         non_b      vin        vin        sg13_hv_pmos w=16u    l=0.4u              $ wide early stages, as in the pmos driver
+XNND1 n1         non_b      gnd        gnd        sg13_hv_nmos w=12u    l=0.45u
+XPND2 n2         n1         vin        vin        sg13_hv_pmos w=120u   l=0.4u   ng=12
+XNND2 n2         n1         gnd        gnd        sg13_hv_nmos w=60u    l=0.45u  ng=6
 XPND3 ng         n2         vin        vin        sg13_hv_pmos w=200u   l=0.4u   ng=20      $ 3 pF gate
-XNND3 ng         n2         gnd        gnd        sg13_hv_nmos w=100u   l=0.45u  ng=10
+XNND3 ng         n2         gnd        gnd        sg13_hv_nmos w=160u   l=0.45u  ng=16             $ fast turn-off, which the pmos waits for
 
 * ng sense
 XPNS0 n_off      ng         vin        vin        sg13_hv_pmos w=1u     l=0.4u
@@ -84,10 +88,21 @@ XNNS0 n_off      ng         gnd        gnd        sg13_hv_nmos w=8u     l=0.45u 
 XPNS1 n_on       n_off      vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNNS1 n_on       n_off      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
-* lx sense, powered while armed
-XPLX0 lx_low     lx         lx0        vin        sg13_hv_pmos w=10u    l=0.4u              $ trips near 1 V
-XPLX1 lx0        armed_b    vin        vin        sg13_hv_pmos w=10u    l=0.4u
-XNLX0 lx_low     lx         gnd        gnd        sg13_hv_nmos w=4u     l=0.45u
+* lx below ground, common gate against a matched diode, powered while armed
+* Its supply is kept apart from zsup, because its current changes with lx and
+* would move the detector's current sources between hold and compare.
+XPLS  lx_sup     armed_b    vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNLSD lx_sup     armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XPLB0 lx_ref     pb         lx_sup     vin        sg13_hv_pmos w=4u     l=1u                $ 5 uA
+XNLR  lx_ref     lx_ref     gnd        gnd        sg13_hv_nmos w=4u     l=0.45u             $ matches XNLS
+XPLB1 lx_det     pb         lx_sup     vin        sg13_hv_pmos w=8u     l=1u     ng=2       $ 10 uA, so lx_det falls near 40 mV below ground
+XNLS  lx_det     lx_ref     lx         gnd        sg13_hv_nmos w=4u     l=0.45u
+XNLR0 lx_ref     armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNLD0 lx_det     armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+XPLX0 lx_low     lx_det     lx0        vin        sg13_hv_pmos w=4u     l=0.4u
+XPLX1 lx0        armed_b    vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNLX0 lx_low     lx_det     gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XNLX1 lx_low     armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
 * ------------------------------------------------------------------------------
@@ -110,6 +125,18 @@ XCBK  blank      gnd                              cap_cmim     w=5u     l=5u    
 XPBK2 blank_b    blank      vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNBK2 blank_b    blank      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
+* idle limit, 0.7 to 0.9 us without a request
+* Clears the armed latch and the detector hold, so that hold and idle have one
+* state, also in DC. The inductor current set up by the longest pmos phase has
+* decayed through the nmos well before it expires. A request charges the ramp
+* and idle discharges it, so it starts expired at power-up.
+XPIT1 idle_ramp  req_b      vin        vin        sg13_hv_pmos w=2u     l=0.4u
+XNIT1 idle_ramp  req_b      idle_tail  gnd        sg13_hv_nmos w=1u     l=0.45u
+XNIT0 idle_tail  nb         gnd        gnd        sg13_hv_nmos w=1u     l=4u                $ about 0.6 uA
+XCIT  idle_ramp  gnd                              cap_cmim     w=18u    l=18u               $ 0.55 pF
+XPIT2 idle       idle_ramp  vin        vin        sg13_hv_pmos w=1u     l=2u                $ long, to limit the crossover current on the slow ramp
+XNIT2 idle       idle_ramp  gnd        gnd        sg13_hv_nmos w=1u     l=2u
+
 * ------------------------------------------------------------------------------
 * Armed latch
 * ------------------------------------------------------------------------------
@@ -120,11 +147,13 @@ XPZT1 trip0      lx_neg     vin        vin        sg13_hv_pmos w=4u     l=0.4u
 XNZT0 trip       blank_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XNZT1 trip       lx_neg     gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
-* set by the pmos gate, cleared by the trip
-XPAL0 armed      trip       al0        vin        sg13_hv_pmos w=4u     l=0.4u
-XPAL1 al0        armed_b    vin        vin        sg13_hv_pmos w=4u     l=0.4u
+* set by the pmos gate, cleared by the trip or the idle limit
+XPAL0 armed      trip       al0        vin        sg13_hv_pmos w=6u     l=0.4u
+XPAL1 al0        armed_b    al2        vin        sg13_hv_pmos w=6u     l=0.4u
+XPAL4 al2        idle       vin        vin        sg13_hv_pmos w=6u     l=0.4u
 XNAL0 armed      trip       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XNAL1 armed      armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNAL4 armed      idle       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XPAL2 armed_b    p_on       al1        vin        sg13_hv_pmos w=4u     l=0.4u
 XPAL3 al1        armed      vin        vin        sg13_hv_pmos w=4u     l=0.4u
 XNAL2 armed_b    p_on       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
@@ -188,6 +217,7 @@ XNZM  drain      hold       src        gnd        sg13_hv_nmos w=40u    l=1u    
 XCZH  hold       gnd                              cap_cmim     w=40u    l=40u               $ 2.4 pF against switch charge
 XNZH  c1         az         hold       gnd        sg13_hv_nmos w=1u     l=0.45u             $ pair passes the mid-supply hold level at ss_cold
 XPZH  c1         az_b       hold       vin        sg13_hv_pmos w=2u     l=0.4u
+XNZR  hold       idle       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u             $ clears the hold once idle
 XNZG  src        src_gnd    gnd        gnd        sg13_hv_nmos w=10u    l=0.45u             $ matches XNZL
 XRZ   src        src_r      gnd                   rppd         w=3.5u   l=0.5u              $ 1.1 mV, opens above zero at ss_cold
 XNZL  src_r      cmp        lx         gnd        sg13_hv_nmos w=10u    l=0.45u
