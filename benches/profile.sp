@@ -8,11 +8,11 @@ profile: whole circuit through the 0.3 to 15 mA load profile
 Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
 
-* load plateaus of 20 us, 1 us edges
-Vset   load_set 0       PWL(0 0.3m  20u 0.3m  21u 1m  40u 1m  41u 3m  60u 3m
-+                           61u 10m  80u 10m  81u 15m  100u 15m)
+* load plateaus of 8 us, 1 us edges
+Vset   load_set 0       PWL(0 0.3m  8u 0.3m  9u 1m  16u 1m  17u 3m  24u 3m
++                           25u 10m  32u 10m  33u 15m  40u 15m)
 
-.tran 5n 100u 0 1n uic
+.tran 5n 40u 0 1n uic
 .save v(vout) v(lx) i(Lout) i(Vsup) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/profile.sp

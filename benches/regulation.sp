@@ -8,11 +8,13 @@ regulation: mean output at 0, 3 and 15 mA
 Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
 
-* plateaus of 10 us; a 0.2 mA pulse at 4 us tests that no load stays quiet
-Vset   load_set 0       PWL(0 0  4u 0  4.1u 0.2m  4.9u 0.2m  5u 0  10u 0
-+                           11u 3m  20u 3m  21u 15m  30u 15m)
+* Each plateau gives the standing-current servo three time constants (about
+* 3 us) before its 3 us window. A 0.2 mA pulse at 3 us tests that no load
+* stays quiet.
+Vset   load_set 0       PWL(0 0  3u 0  3.1u 0.2m  3.9u 0.2m  4u 0  9u 0
++                           10u 3m  16u 3m  17u 15m  23u 15m)
 
-.tran 5n 30u 0 1n uic
+.tran 5n 23u 0 1n uic
 .save v(vout)
 
 .include $ROOT/benches/measure/regulation.sp

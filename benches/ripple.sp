@@ -8,9 +8,9 @@ ripple: steady output ripple at 10 mA
 Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
 
-Vset   load_set 0       PWL(0 0.3m  3u 0.3m  4u 10m)
+Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 10m)
 
-.tran 5n 12u 0 1n uic
+.tran 5n 8.5u 0 1n uic
 .save v(vout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/ripple.sp

@@ -11,9 +11,9 @@ step: undershoot for a 1 to 15 mA load step
 Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
 
-Vset   load_set 0       PWL(0 0.3m  3u 0.3m  4u 1m  8u 1m  9u 15m)
+Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 1m  7u 1m  8u 15m)
 
-.tran 5n 14u 0 1n uic
+.tran 5n 11u 0 1n uic
 .save v(vout)
 
 .include $ROOT/benches/measure/step.sp

@@ -5,13 +5,13 @@
 .control
 run
 
-* plateau means, last 10 us of each
-meas tran vmean_0p3 avg v(vout) from=10u to=20u
-meas tran vmean_1   avg v(vout) from=30u to=40u
-meas tran vmean_3   avg v(vout) from=50u to=60u
-meas tran vmean_10  avg v(vout) from=70u to=80u
-meas tran vmean_15  avg v(vout) from=90u to=100u
-meas tran il_15     avg i(Lout) from=90u to=100u
+* plateau means, last 4 us of each
+meas tran vmean_0p3 avg v(vout) from=4u  to=8u
+meas tran vmean_1   avg v(vout) from=12u to=16u
+meas tran vmean_3   avg v(vout) from=20u to=24u
+meas tran vmean_10  avg v(vout) from=28u to=32u
+meas tran vmean_15  avg v(vout) from=36u to=40u
+meas tran il_15     avg i(Lout) from=36u to=40u
 
 * worst plateau
 let error = abs(vmean_0p3 - 1.2)

@@ -6,13 +6,13 @@
 run
 
 * plateau means
-meas tran vmean_0  avg v(vout) from=5u  to=10u
-meas tran vmean_3  avg v(vout) from=15u to=20u
-meas tran vmean_15 avg v(vout) from=25u to=30u
+meas tran vmean_0  avg v(vout) from=6u  to=9u
+meas tran vmean_3  avg v(vout) from=13u to=16u
+meas tran vmean_15 avg v(vout) from=20u to=23u
 
 * no-load decay
-meas tran vmax_0   max v(vout) from=8u  to=10u
-meas tran vmin_0   min v(vout) from=8u  to=10u
+meas tran vmax_0   max v(vout) from=7u  to=9u
+meas tran vmin_0   min v(vout) from=7u  to=9u
 
 let error = abs(vmean_0 - 1.2)
 if abs(vmean_3 - 1.2) > error

@@ -5,9 +5,9 @@
 .control
 run
 
-* ripple over the last 6 us
-meas tran vmax max v(vout) from=6u to=12u
-meas tran vmin min v(vout) from=6u to=12u
+* ripple over 2 us, 3 us after the load step
+meas tran vmax max v(vout) from=6u to=8u
+meas tran vmin min v(vout) from=6u to=8u
 
 * four switching periods
 meas tran t_first when v(xdut.ctrl)=0.9 rise=2 from=6u

@@ -4,8 +4,8 @@
 
 .control
 run
-meas tran vmean avg v(vout) from=6u to=8u
-meas tran vlow  min v(vout) from=8u to=14u
+meas tran vmean avg v(vout) from=5u to=7u
+meas tran vlow  min v(vout) from=7u to=11u
 let undershoot_mv = 1000*(vmean - vlow)
 print undershoot_mv
 rusage time

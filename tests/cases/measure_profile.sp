@@ -8,19 +8,19 @@ measure_profile: worst plateau first, 8 mV low at 0.3 mA
 * expect share_15_pct  80   0.5
 
 * output plateaus
-Vout   vout     0       PWL(0 1.15  9.5u 1.15  9.9u 1.192  20u 1.192
-+                           20.5u 1.15  29.5u 1.15  29.9u 1.202  40u 1.202
-+                           40.5u 1.15  49.5u 1.15  49.9u 1.197  60u 1.197
-+                           60.5u 1.15  69.5u 1.15  69.9u 1.2045  80u 1.2045
-+                           80.5u 1.15  89.5u 1.15  89.9u 1.195  100u 1.195)
+Vout   vout     0       PWL(0 1.15  3.8u 1.15  3.96u 1.192  8u 1.192
++                           8.2u 1.15  11.8u 1.15  11.96u 1.202  16u 1.202
++                           16.2u 1.15  19.8u 1.15  19.96u 1.197  24u 1.197
++                           24.2u 1.15  27.8u 1.15  27.96u 1.2045  32u 1.2045
++                           32.2u 1.15  35.8u 1.15  35.96u 1.195  40u 1.195)
 
 * inductor
 Lout   lx       0       22u
-Ilx    0        lx      PWL(0 3m  89.5u 3m  89.9u 12m)
+Ilx    0        lx      PWL(0 3m  35.8u 3m  35.96u 12m)
 * ngspice reads a zero pulse width as TSTOP, so the triangles get a 1 ns top.
-Ilrip  0        lx      PULSE(-3m 3m 0 0.4995u 0.4995u 1n 1u)
+Ilrip  0        lx      PULSE(-3m 3m 0 0.1995u 0.1995u 1n 0.4u)
 
-.tran 10n 100u
+.tran 10n 40u
 .save v(vout) i(Lout)
 
 .include $ROOT/benches/measure/profile.sp
