@@ -10,6 +10,7 @@
 .include $ROOT/ip/coupling.sp
 .include $ROOT/ip/divider.sp
 .include $ROOT/ip/conveyor.sp
+.include $ROOT/ip/sense_core.sp
 .include $ROOT/ip/comparator.sp
 .include $ROOT/ip/level_shifter.sp
 .include $ROOT/ip/power_stage.sp

@@ -9,12 +9,13 @@ XBIAS  vin gnd iref nb                         bias
 
 * linear regulator
 XOTA   vin gnd iref nb vref fb gate_p gate_n comp_p comp_n ota
-XOUT   vin gnd gate_p gate_n vout vsense        class_ab
 XCPL   vout comp_p comp_n                       coupling
 XDIV   kelvin fb gnd                            divider
 
+* output stage, replica and conveyor, drawn as one core
+XCORE  vin gnd gate_p gate_n vout iref nb sense sense_core
+
 * current sense
-XCCI   vin gnd iref nb vsense vout sense        conveyor
 XCMP   vin gnd nb in_p sense ctrl               comparator
 
 * switch
@@ -27,11 +28,10 @@ XRIN   cin    gnd gnd rppd w=60u l=0.5u
 * 200 pF takes the switch edges off the supply bond wire; the 2 ohm in series
 * damps its resonance with the 1 nH wire
 
-* wire loads
+* wire loads between blocks; the core's own come from its extraction
 XWVO   vout   gnd cparasitic c=400f
 XWLX   lx     gnd cparasitic c=300f
 XWGP   gate_p gnd cparasitic c=100f
-XWVS   vsense gnd cparasitic c=50f
 XWSN   sense  gnd cparasitic c=30f
 XWIP   in_p   gnd cparasitic c=30f
 XWFB   fb     gnd cparasitic c=20f
