@@ -36,7 +36,7 @@ The 200 pF input decoupling capacitor rang with the bench's 1 nH supply wire nea
 
 ### 1.8 Operating point with the power stage
 
-Even with the shunt, the operating point of any circuit that contains the power stage together with the regulator stayed fragile: it converged at some corners and supplies and not at others, and small changes elsewhere moved the result. Removing any one section of the power stage made it converge, so no single device is at fault. Ideal reference and load sinks were replaced by sinks that fade out below a few hundred millivolts, which did not help, and node sets for every logic node of the power stage did not help either. Whole-circuit transients therefore start from a power-up (vin ramped from 0 in 1 us, `uic`) instead of an operating point. The AC benches (`psrr`, `loop`) still need an operating point with the power stage held idle, and it does not converge, so both rows stay pending. Without the power stage the same fixture gives 11.4 dB of rejection at 100 kHz and 53 to 89 degrees of phase margin at tt.
+This entry describes the first cut; 1.24 and 1.25 give the cure. Even with the shunt, the operating point of any circuit that contains the power stage together with the regulator stayed fragile: it converged at some corners and supplies and not at others, and small changes elsewhere moved the result. Removing any one section of the power stage made it converge, so no single device is at fault. Ideal reference and load sinks were replaced by sinks that fade out below a few hundred millivolts, which did not help, and node sets for every logic node of the power stage did not help either. Whole-circuit transients therefore start from a power-up (vin ramped from 0 in 1 us, `uic`) instead of an operating point. The AC benches (`psrr`, `loop`) still need an operating point with the power stage held idle, and it does not converge, so both rows stay pending. Without the power stage the same fixture gives 11.4 dB of rejection at 100 kHz and 53 to 89 degrees of phase margin at tt.
 
 ### 1.9 Time step collapse at the comparator's turn-off
 
@@ -97,6 +97,30 @@ Taking the standing current out below the cascode left the cascode carrying only
 ### 1.23 Comparator trip points
 
 The rising trip is 8.65 to 9.25 uA, probably because the cross devices sit at a lower drain voltage than the diodes. Longer latch devices (0.6 um) moved it only to 9.2 uA at tt and added about 0.8 ns of delay each way. The falling trip sits at 2.83 to 3.24 uA because of the clamp.
+
+### 1.24 Operating point of the macro with the power stage in hold
+
+With every latch of the power stage defined (1.25), the whole macro still found no operating point: gmin and source stepping failed, and the transient fallback ended with NaN on every node. On the power stage alone, with enable and ctrl low, the operating point failed with the 1 Gohm shunt and converged with 1 Tohm, and removing either final driver stage together with the switches also made it converge. The failure is therefore numerical rather than a missing state. The loop and psrr benches are command benches (`benches/settled_ac.py`): each first runs its deck as a 6 us power-up transient with release held low, writes the node voltages, and then runs the deck's own analyses with them as `.nodeset`. The operating point then converges directly at every corner and load. The block bench `power_stage_loads` starts every case from a power-up instead.
+
+### 1.25 Defined state in hold and idle
+
+Without a request the armed latch could only be cleared by the zero-current detector, and the detector's hold node floated, so DC had no single solution. An idle limit was added. Each request charges a 0.55 pF ramp to vin, and about 0.6 uA discharges it while no request is present. Its inverter clears the armed latch and grounds the hold node after 0.73 us at ff_hot and 0.90 us at ss_cold, well after the 260 ns that the inductor current needs to decay from 15 mA through the low-side switch. The first version charged the ramp while idle, so it started unexpired at power-up and the block bench's supply ramp left 1 mA in the inductor. The ramp now starts expired, and its inverter uses 2 um long devices to limit the crossover current on the slow ramp.
+
+### 1.26 Low-side switch on below ground
+
+The low-side switch closed once an inverter on lx fell below about 1 V, and a gate driven from lx cannot sense below ground. A common-gate detector replaced it: a 5 uA NMOS diode biases a matched NMOS whose source is lx, and a 10 uA drain load flips near 40 mV below ground. Once the switch closed, lx rose to a few millivolts below ground and the detector released it, so the switch chattered until the dead-time limit and the zero-current detector then opened at -0.8 mA. The request now holds itself through n_on once the switch is on. The new detector first shared the zero-current detector's supply, whose drop then changed between auto-zero and compare and moved the trip point by about a milliampere, so it has its own switched supply.
+
+### 1.27 Switch delay at ss_cold
+
+After 1.26 the delay from ctrl to the lx edge at turn-on was 4.56 ns at ss_cold, against 3.5 ns. The path has ten stages, because the PMOS driver waits for the NMOS gate to fall, and a stage-by-stage run showed the request gate and the taper stages each near 0.45 ns. The request gate, XPNC2, the first two stages of both tapers and the NMOS final pull-down were widened. The delay is now 3.32 ns at ss_cold, 2.46 ns at tt and 2.05 ns at ff_hot (`power_stage_loads`).
+
+### 1.28 Level shifter below threshold
+
+Below about 0.7 V of vin every device of the level shifter is off, and its nodes follow the ramp through their capacitance to vin. With the power stage's request gates as the load, enable reached 0.35 V at vin = 0.68 V in the ss_cold power-up; the bench's ideal 50 fF load had hidden this. A 0.15 pF cap_cmim from out to ground now holds enable below 17 mV in that power-up, and the bench loads the output with the request gate pair.
+
+### 1.29 Zero-current detector opening current
+
+At 3 mA the detector opens the low-side switch with 0.47 mA still flowing at tt, 0.24 mA at ss_cold and 0.59 mA at ff_hot, 8.6, 4.3 and 10.7 ns before the zero crossing (`power_stage_loads`). This is the intended positive trip point: by design 20 uA in XRZ sets about 1.1 mV, near 0.9 mA through the 1.2 ohm switch, and the current falls by about 0.45 mA during the detector and driver delay. The remainder flows through the body diode for about 5 ns, and the damping switch then takes lx with an 18 mV ring at tt. The trip point was not lowered, because ss_cold leaves only 0.24 mA of margin and the offset after auto-zero has not been run in mismatch.
 
 ## 2 Attempts at missed rows
 
