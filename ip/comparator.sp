@@ -1,10 +1,10 @@
 * ==============================================================================
 * comparator.sp    Hysteretic current comparator driving the buck switch
 * ==============================================================================
-* The cross-coupled pair carries twice the beta of the diodes, so with the
-* 5 uA reference on in_p it trips at 10 uA rising and 2.5 uA falling on in_n.
-* The reverse ratio, as given in "Design of an On-Chip Hybrid DC/DC Converter"
-* (section III.D), makes a loop gain of 0.25 and no hysteresis.
+* The cross-coupled pair carries about twice the beta of the diodes, so with
+* the 5 uA reference on in_p it trips at 10 uA rising and 2.5 uA falling on
+* in_n. The reverse ratio, as given in "Design of an On-Chip Hybrid DC/DC
+* Converter" (section III.D), makes a loop gain of 0.25 and no hysteresis.
 *
 * The pair sits on two small internal nodes, fed by 1:2 mirrors of the input
 * diodes, so the sense wire on in_n never has to swing a threshold.
@@ -33,23 +33,24 @@ XMP5  sense    in_n     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ matched to 
 * Decision pair
 * ------------------------------------------------------------------------------
 
+* The decision nodes carry device capacitance only, a few femtofarads, so
+* their charge stays below ngspice's charge tolerance (chgtol, 1e-14 C). The
+* step control then cannot see the pair regenerate, and a long step across a
+* flip stops on "timestep too small". Whole-circuit transients need
+* chgtol=1e-17 or a capped step. Capacitance added here costs delay instead.
+
 * diodes
 XMN1  ref      ref      gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta, small for speed
 XMN2  sense    sense    gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
 
-* cross-coupled pair, two units each
-XMN3  ref      sense    gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
-XMN4  ref      sense    gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
-XMN5  sense    ref      gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
-XMN6  sense    ref      gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
-
-* node capacitance
-* Each decision node gets 20 fF to ground. With only the device capacitance
-* the whole-circuit transient stopped on "timestep too small" as the pair
-* neared either trip, even with the step capped at 1 ns. With 20 fF the ripple
-* bench runs at tt without the cap, but at ss and -20 C it still needs it.
-XC0   ref      gnd      cap_cmim w=3.6u l=3.6u
-XC1   sense    gnd      cap_cmim w=3.6u l=3.6u
+* cross-coupled pair
+* The low node of the pair sits near a threshold, so the cross device on it is
+* in triode at the trip and sinks less than its beta suggests. Both halves are
+* widened past two units to put the trips back on 10 and 2.5 uA.
+XMN3  ref      sense    gnd      gnd  sg13_hv_nmos w=0.62u l=0.45u $ sets the falling trip
+XMN4  ref      sense    gnd      gnd  sg13_hv_nmos w=0.62u l=0.45u $ matched to XMN3
+XMN5  sense    ref      gnd      gnd  sg13_hv_nmos w=0.55u l=0.45u $ sets the rising trip
+XMN6  sense    ref      gnd      gnd  sg13_hv_nmos w=0.55u l=0.45u $ matched to XMN5
 
 * ------------------------------------------------------------------------------
 * Clamp of the reference node
