@@ -34,10 +34,11 @@ XMP5  sense    in_n     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ matched to 
 * ------------------------------------------------------------------------------
 
 * The decision nodes carry device capacitance only, a few femtofarads, so
-* their charge stays below ngspice's charge tolerance (chgtol, 1e-14 C). The
-* step control then cannot see the pair regenerate, and a long step across a
-* flip stops on "timestep too small". Whole-circuit transients need
-* chgtol=1e-17 or a capped step. Capacitance added here costs delay instead.
+* their charge stays below ngspice's default charge tolerance (chgtol, 1e-14 C).
+* The step control then cannot see the pair regenerate, and a step across a
+* flip stops on "timestep too small", with or without a 1 ns step cap.
+* Whole-circuit transients must run with chgtol=1e-15. A capacitor of 20 fF
+* on each node cured it only at tt and cost 1.5 ns of delay.
 
 * diodes
 XMN1  ref      ref      gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta, small for speed
