@@ -122,6 +122,14 @@ Below about 0.7 V of vin every device of the level shifter is off, and its nodes
 
 At 3 mA the detector opens the low-side switch with 0.47 mA still flowing at tt, 0.24 mA at ss_cold and 0.59 mA at ff_hot, 8.6, 4.3 and 10.7 ns before the zero crossing (`power_stage_loads`). This is the intended positive trip point: by design 20 uA in XRZ sets about 1.1 mV, near 0.9 mA through the 1.2 ohm switch, and the current falls by about 0.45 mA during the detector and driver delay. The remainder flows through the body diode for about 5 ns, and the damping switch then takes lx with an 18 mV ring at tt. The trip point was not lowered, because ss_cold leaves only 0.24 mA of margin and the offset after auto-zero has not been run in mismatch.
 
+### 1.30 Time-step collapse at the comparator, cause
+
+Whole-circuit transients stopped on "timestep too small" (reported at vsup_r) as the comparator's decision pair neared either trip (1.9, 1.20). The cause is ngspice's charge tolerance. Each decision node carries only a few femtofarads of device capacitance, so its charge stays below the default chgtol of 1e-14 C. The step-size control is then floored, cannot see the pair regenerate, and takes a 5 ns step across the flip, which fails to converge, and neither it nor the smaller steps after it recover. Block benches never showed this because they cap the step at 50 ps. At the failure nb was steady within 0.5 mV and lx was not switching, and 1 pF on vsup_r changed nothing. 6 fF on every other comparator node, removing the clamp, method=trap, trtol=1 (ngspice forces trtol to 1 when XSPICE devices are present, so the earlier trtol=20 trial had no effect), looser abstol and vntol, and 20 fF on the reference node alone did not cure it. chgtol=1e-15 in the simulator options runs the ripple bench without the step cap at tt, ss_cold and ff_hot and the step bench at tt, so the decision nodes carry no added capacitance. In scratch ripple runs the uncapped runs took longer than capped ones (260 s against 178 s at tt), so the 1 ns cap stays as a speed setting, not as a cure.
+
+### 1.31 Comparator trip points pulled inward
+
+With two units in each cross half, the trips were 8.96 and 3.28 uA at tt, because the cross device on the low node is in triode at the trip and sinks less than its beta suggests. Widening the halves to 0.62 um (on the reference side) and 0.55 um (on the sense side) against 0.5 um diodes put the trips at 9.4 to 10.0 uA rising and 2.46 to 2.87 uA falling (`comparator_trip`).
+
 ## 2 Attempts at missed rows
 
 ### 2.1 Ripple and undershoot
