@@ -12,7 +12,7 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 
 Vset   load_set 0       0
 
-.tran 5n 10u 0 1n uic
+.tran 5n 10u uic
 .save i(Vsup)
 
 .include $ROOT/benches/measure/quiescent.sp

@@ -14,7 +14,7 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 Vset   load_set 0       PWL(0 0  3u 0  3.1u 0.2m  3.9u 0.2m  4u 0  9u 0
 +                           10u 3m  16u 3m  17u 15m  23u 15m)
 
-.tran 5n 23u 0 1n uic
+.tran 5n 23u uic
 .save v(vout)
 
 .include $ROOT/benches/measure/regulation.sp

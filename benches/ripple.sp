@@ -10,7 +10,7 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 10m)
 
-.tran 5n 8.5u 0 1n uic
+.tran 5n 8.5u uic
 .save v(vout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/ripple.sp

@@ -13,7 +13,7 @@ Vsup   vsup     0       PWL(0 0 1u {vdd})
 Rload  vout     0       80
 Vset   load_set 0       0
 
-.tran 5n 20u 0 1n uic
+.tran 5n 20u uic
 .save v(vout) v(vin) v(release) v(lx) v(xdut.xpwr.pg)
 
 .include $ROOT/benches/measure/startup.sp

@@ -13,7 +13,7 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 1m  7u 1m  8u 15m)
 
-.tran 5n 11u 0 1n uic
+.tran 5n 11u uic
 .save v(vout)
 
 .include $ROOT/benches/measure/step.sp

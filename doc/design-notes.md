@@ -124,7 +124,7 @@ At 3 mA the detector opens the low-side switch with 0.47 mA still flowing at tt,
 
 ### 1.30 Time-step collapse at the comparator, cause
 
-Whole-circuit transients stopped on "timestep too small" (reported at vsup_r) as the comparator's decision pair neared either trip (1.9, 1.20). The cause is ngspice's charge tolerance. Each decision node carries only a few femtofarads of device capacitance, so its charge stays below the default chgtol of 1e-14 C. The step-size control is then floored, cannot see the pair regenerate, and takes a 5 ns step across the flip, which fails to converge, and neither it nor the smaller steps after it recover. Block benches never showed this because they cap the step at 50 ps. At the failure nb was steady within 0.5 mV and lx was not switching, and 1 pF on vsup_r changed nothing. 6 fF on every other comparator node, removing the clamp, method=trap, trtol=1 (ngspice forces trtol to 1 when XSPICE devices are present, so the earlier trtol=20 trial had no effect), looser abstol and vntol, and 20 fF on the reference node alone did not cure it. chgtol=1e-15 in the simulator options runs the ripple bench without the step cap at tt, ss_cold and ff_hot and the step bench at tt, so the decision nodes carry no added capacitance. In scratch ripple runs the uncapped runs took longer than capped ones (260 s against 178 s at tt), so the 1 ns cap stays as a speed setting, not as a cure.
+Whole-circuit transients stopped on "timestep too small" (reported at vsup_r) as the comparator's decision pair neared either trip (1.9, 1.20). The cause is ngspice's charge tolerance. Each decision node carries only a few femtofarads of device capacitance, so its charge stays below the default chgtol of 1e-14 C. The step-size control is then floored, cannot see the pair regenerate, and takes a 5 ns step across the flip, which fails to converge, and neither it nor the smaller steps after it recover. Block benches never showed this because they cap the step at 50 ps. At the failure nb was steady within 0.5 mV and lx was not switching, and 1 pF on vsup_r changed nothing. 6 fF on every other comparator node, removing the clamp, method=trap, trtol=1 (ngspice forces trtol to 1 when XSPICE devices are present, so the earlier trtol=20 trial had no effect), looser abstol and vntol, and 20 fF on the reference node alone did not cure it. chgtol=1e-15 in the simulator options runs the ripple bench without the step cap at tt, ss_cold and ff_hot and the step bench at tt, so the decision nodes carry no added capacitance. With chgtol=1e-15 the 1 ns cap on the time step was taken out of every whole-circuit bench. On the merged circuit with the extracted core, the ripple bench at tt gave 27.13 mV with the cap and 27.15 mV without it, in 398 s and 308 s of CPU (one thread each, the machine shared with other runs).
 
 ### 1.31 Comparator trip points pulled inward
 
