@@ -58,6 +58,10 @@ $(CORE_GDS): layout/sense_core.py ip/sense_core.sp ip/class_ab.sp ip/conveyor.sp
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/sense_core.py $@
 
+# picture for the documents, committed
+doc/sense_core.png: $(CORE_GDS) layout/draw_png.py
+	$(PYTHON_EXE) layout/draw_png.py $< $@
+
 # Magic writes each finger as a device; the merged netlist is what benches run.
 $(CORE_NET): $(CORE_GDS) layout/merge_fingers.py
 	$(SIGNOFF) extract -D merged= signoff/core.toml sense_core
