@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 CONFIGS  = $(wildcard signoff/*.toml)
 
-.PHONY: all tools typ corners mc core test clean
+.PHONY: all tools typ corners mc core crossings test clean
 
 all: rtl
 
@@ -62,6 +62,32 @@ $(CORE_GDS): layout/sense_core.py ip/sense_core.sp ip/class_ab.sp ip/conveyor.sp
 $(CORE_NET): $(CORE_GDS) layout/merge_fingers.py
 	$(SIGNOFF) extract -D merged= signoff/core.toml sense_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/sense_core.spice $@
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+# A long sweep of every block bench at the crossings of the ranges, run by
+# hand before the corners are closed and never in CI. Each crossing keeps its
+# own folder, because signoff empties the output folder first.
+
+CROSS_OUT     = build/signoff/cross
+CROSS_BENCHES = bias_divider level_shifter_levels power_stage_loads comparator_trip \
+                conveyor_gain class_ab_gout ota_coupling ota_headroom \
+                inner_loop_pass inner_loop_sink linear_loop
+
+crossings: tools rtl $(CORE_NET)
+	$(SIGNOFF) validate benches/crossings.toml
+	$(SIGNOFF) validate benches/crossings_core.toml
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out $(CROSS_OUT)/ss_85 -j 2
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at temp=-20 --samples 0 --out $(CROSS_OUT)/ff_m20 -j 2
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.6 --samples 0 --out $(CROSS_OUT)/ff_1v6 -j 2
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ff_wcs --samples 0 --out $(CROSS_OUT)/ff_wcs -j 2
+	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_bcs --samples 0 --out $(CROSS_OUT)/ss_bcs -j 2
+	$(SIGNOFF) sim benches/crossings.toml level_shifter_levels --corner ss_cold --at vdd=2.0 --samples 0 --out $(CROSS_OUT)/ls_ss_2v0 -j 2
+	$(SIGNOFF) sim signoff/core.toml sense --corner ss_cold --at temp=85 --samples 0 --out $(CROSS_OUT)/sense_ss_85 -j 2
+	$(SIGNOFF) sim signoff/core.toml sense --corner ff_hot --at temp=-20 --samples 0 --out $(CROSS_OUT)/sense_ff_m20 -j 2
+	$(SIGNOFF) sim signoff/core.toml sense --corner ff_hot --at vdd=1.6 --samples 0 --out $(CROSS_OUT)/sense_ff_1v6 -j 2
+	$(SIGNOFF) sim benches/crossings_core.toml sense --corner ff_wcs,ss_bcs --samples 0 --out $(CROSS_OUT)/sense_passives -j 2
 
 # ------------------------------------------------------------------------------
 # Sign-off

@@ -170,10 +170,13 @@ print dead_pn_ns dead_np_ns lx_min_heavy_v il_avg_heavy_ma loss_heavy_mw
 
 meas tran t_decay when i(Lind)=0.2m fall=1 from=$&hold_start > /dev/null
 let hold_decay_ns = (t_decay - hold_start) * 1e9
+meas tran t_hold_open when v(xdut.ng)=0.5 fall=1 from=$&hold_start > /dev/null
+meas tran izcd_hold_ma find i(Lind) at=$&t_hold_open > /dev/null
+let izcd_hold_ma = izcd_hold_ma * 1e3
 let t_from = hold_start + 10e-9
 meas tran lx_min_hold_v min v(lx) from=$&hold_start to=$&t_stop > /dev/null
 meas tran pg_min_hold_v min v(xdut.pg) from=$&t_from to=$&t_stop > /dev/null
-print hold_decay_ns lx_min_hold_v pg_min_hold_v
+print hold_decay_ns izcd_hold_ma lx_min_hold_v pg_min_hold_v
 let delay_from = hold_start - 400e-9
 .endc
 

@@ -210,7 +210,7 @@ XNPR2 pre        cmp        gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XPZB0 vcas       pb         zsup       vin        sg13_hv_pmos w=4u     l=1u                $ 5 uA
 XNZC0 vcas       vcas       gnd        gnd        sg13_hv_nmos w=1u     l=1u                $ drain near 0.2 V
 
-* common-gate sense, threshold set by 20 uA in the source resistor
+* common-gate sense, threshold set by 20 uA in a scaled copy of the nmos switch
 XPZB1 c1         pb         zsup       vin        sg13_hv_pmos w=16u    l=1u     ng=2       $ 20 uA
 XNZC  c1         vcas       drain      gnd        sg13_hv_nmos w=8u     l=0.45u             $ keeps c1 swing off the sense drain
 XNZM  drain      hold       src        gnd        sg13_hv_nmos w=40u    l=1u     ng=4       $ weak inversion at 20 uA
@@ -219,7 +219,7 @@ XNZH  c1         az         hold       gnd        sg13_hv_nmos w=1u     l=0.45u 
 XPZH  c1         az_b       hold       vin        sg13_hv_pmos w=2u     l=0.4u
 XNZR  hold       idle       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u             $ clears the hold once idle
 XNZG  src        src_gnd    gnd        gnd        sg13_hv_nmos w=10u    l=0.45u             $ matches XNZL
-XRZ   src        src_r      gnd                   rppd         w=3.5u   l=0.5u              $ 1.1 mV, opens above zero at ss_cold
+XNZD  src        vin        src_r      gnd        sg13_hv_nmos w=30u    l=0.45u  ng=3       $ 1/67 of XNSW, so the threshold is 1.3 mA at every corner
 XNZL  src_r      cmp        lx         gnd        sg13_hv_nmos w=10u    l=0.45u
 XNZP  c1         pre        gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 
