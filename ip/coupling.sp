@@ -7,7 +7,7 @@
 
 .subckt coupling vout comp_p comp_n
 
-XCCP  vout   comp_p cap_cmim w=129u l=129u     $ 25 pF
-XCCN  vout   comp_n cap_cmim w=82u  l=82u      $ 10 pF
+XCCP  vout   comp_p cap_cmim w=141u l=141u     $ 30 pF
+XCCN  vout   comp_n cap_cmim w=90u  l=90u      $ 12 pF
 
 .ends coupling

@@ -15,34 +15,39 @@ XMTB  pt     nb     gnd    gnd  sg13_hv_nmos w=4u   l=1u    ng=2    $ 10 uA
 XMTD  pt     pt     vin    vin  sg13_hv_pmos w=64u  l=1u    ng=8
 
 * tail and input pair
-XMT   tail   pt     vin    vin  sg13_hv_pmos w=512u l=1u    ng=64   $ 80 uA
+XMT   tail   pt     vin    vin  sg13_hv_pmos w=384u l=1u    ng=48   $ 60 uA
 XM1   fold1  fb     tail   vin  sg13_hv_pmos w=240u l=1u    ng=12
 XM2   comp_p ref    tail   vin  sg13_hv_pmos w=240u l=1u    ng=12
 
 * folding sinks, a fixed part and a part that follows the standing current
-XMB1  fold1  nb     gnd    gnd  sg13_hv_nmos w=24u  l=1u    ng=12   $ 60 uA
-XMB2  comp_p nb     gnd    gnd  sg13_hv_nmos w=24u  l=1u    ng=12
-XMB1X fold1  an     gnd    gnd  sg13_hv_nmos w=120u l=1u    ng=12   $ strong inversion, so the pair matches
-XMB2X comp_p an     gnd    gnd  sg13_hv_nmos w=120u l=1u    ng=12
+XMB1  fold1  nb     gnd    gnd  sg13_hv_nmos w=20u  l=1u    ng=10   $ 50 uA
+XMB2  comp_p nb     gnd    gnd  sg13_hv_nmos w=20u  l=1u    ng=10
+XMB1X fold1  an     gnd    gnd  sg13_hv_nmos w=150u l=1u    ng=15   $ strong inversion, so the pair matches
+XMB2X comp_p an     gnd    gnd  sg13_hv_nmos w=150u l=1u    ng=15
 
-* adaptive folding bias, I_q / 43 from a sink replica on the filtered servo
-* node, copied into a long diode. Folding sinks gated from the servo node
-* itself were short and in weak inversion, and their mismatch alone gave
-* 48 mV of output offset sigma.
+* adaptive folding bias, 10 (I_q / 43 - 7.5 uA) from a sink replica on the
+* filtered servo node, copied into a long diode. Folding sinks gated from
+* the servo node itself were short and in weak inversion, and their mismatch
+* alone gave 48 mV of output offset sigma.
 XRXF  x      xf     gnd    rppd w=0.5u l=175u                 $ 100 kohm
 XCXF  xf     gnd    cap_cmim w=45u  l=45u                     $ 3 pF, 530 kHz
 XMAR  ar     xf     gnd    gnd  sg13_hv_nmos w=70u  l=0.45u ng=14
-XMAD  ar     ar     vin    vin  sg13_hv_pmos w=20u  l=2u
-XMAM  an     ar     vin    vin  sg13_hv_pmos w=20u  l=2u
+XMAL  sa     pb     vin    vin  sg13_hv_pmos w=64u  l=1u    ng=8    $ 80 uA, caps the folding current at power-up
+XMAD  ar     ar     sa     vin  sg13_hv_pmos w=20u  l=2u
+XMAM  an     ar     sa     vin  sg13_hv_pmos w=20u  l=2u
 XMAN  an     an     gnd    gnd  sg13_hv_nmos w=15u  l=1u    ng=3
+XMAO  an     nb     gnd    gnd  sg13_hv_nmos w=3u   l=1u           $ 7.5 uA off the top, trims the no-load current
 
 * cascodes, XMC2 also returns the pass-gate coupling current
 XMC1  top1   vcn    fold1  gnd  sg13_hv_nmos w=80u  l=0.45u ng=8
-XMC2  gate_p vcn    comp_p gnd  sg13_hv_nmos w=80u  l=0.45u ng=8
+XMC2  gate_p vcn    comp_p gnd  sg13_hv_nmos w=160u l=0.45u ng=16   $ wide, for a low source impedance
 
-* cascode bias
+* cascode bias. XCVN holds vcn, because the coupling current otherwise drags
+* it through the gate-source capacitance and the common-gate sources follow a
+* quarter of the output swing.
 XMCB  vcn    pb     vin    vin  sg13_hv_pmos w=4u   l=1u
 XMCD  vcn    vcn    gnd    gnd  sg13_hv_nmos w=1.5u l=4u
+XCVN  vcn    gnd    cap_cmim w=45u  l=45u                     $ 3 pF
 
 * load mirror
 XMP1  top1   top1   vin    vin  sg13_hv_pmos w=400u l=2u    ng=16
