@@ -15,6 +15,8 @@ Iload  vout     0       {iload}
 Lbreak fb_div   fb_amp  1k
 Cinj   fb_amp   inj     1
 Vinj   inj      0       dc 0 ac 1
+Vloopi loop_in  fb_amp  0
+Vloopo loop_out fb_div  0
 
 .include $ROOT/benches/measure/loop.sp
 .end

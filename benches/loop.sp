@@ -12,7 +12,9 @@ Vsup   vsup     0       dc {vdd} PWL(0 0 1u {vdd})
 
 Vset   load_set 0       {iload}
 
-* loop break
+* loop break, and the nodes that the measurement reads
+Vloopi loop_in  kelvin  0
+Vloopo loop_out vout    0
 .control
 alter Vkelvin acmag = 1
 .endc

@@ -9,10 +9,10 @@ measure_loop: integrator at 1 MHz with poles at 1 and 10 MHz
 * expect gm_db   20.83  0.1
 
 * loop input
-Vamp   kelvin   0       dc 0 ac 1
+Vamp   loop_in  0       dc 0 ac 1
 
 * integrator, 1 mS into 159.15 pF
-Gint   0        int     kelvin  0       1m
+Gint   0        int     loop_in 0       1m
 Cint   int      0       159.1549p
 Rint   int      0       1e12
 
@@ -27,7 +27,7 @@ Rp2    p2       0       1k
 Cp2    p2       0       15.91549p
 
 * return at the divider tap, inverted as in the closed loop
-Eret   vout     0       p2      0       -1
+Eret   loop_out 0       p2      0       -1
 
 .include $ROOT/benches/measure/loop.sp
 .end

@@ -6,9 +6,9 @@ measure_loop_no_crossover: loop gain below 0 dB over the whole sweep
 * expect f_180  3.162e6  0.02e6
 * fails  pm_deg
 
-Vamp   kelvin   0       dc 0 ac 1
+Vamp   loop_in  0       dc 0 ac 1
 
-Gint   0        int     kelvin  0       1m
+Gint   0        int     loop_in 0       1m
 Cint   int      0       1.591549u
 Rint   int      0       1e12
 
@@ -20,7 +20,7 @@ Gp2    0        p2      p1      0       1m
 Rp2    p2       0       1k
 Cp2    p2       0       15.91549p
 
-Eret   vout     0       p2      0       -1
+Eret   loop_out 0       p2      0       -1
 
 .include $ROOT/benches/measure/loop.sp
 .end
