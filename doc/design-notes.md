@@ -130,19 +130,96 @@ Whole-circuit transients stopped on "timestep too small" (reported at vsup_r) as
 
 With two units in each cross half, the trips were 8.96 and 3.28 uA at tt, because the cross device on the low node is in triode at the trip and sinks less than its beta suggests. Widening the halves to 0.62 um (on the reference side) and 0.55 um (on the sense side) against 0.5 um diodes put the trips at 9.4 to 10.0 uA rising and 2.46 to 2.87 uA falling (`comparator_trip`).
 
+### 1.32 Cascode gate line following the output
+
+With 25 pF of coupling, k_pass at ff_hot was 1.23. The common-gate source comp_p moved by 0.45 of vout, and the cascode gate line vcn by 0.22 to 0.27 of vout from 3 to 9 MHz, because vcn is a 5 uA diode node and the coupling current dragged it along through the cascodes' gate-source capacitance. A 3 pF capacitor from vcn to gnd cut its movement to 0.04 of vout and raised k_pass at ff_hot from 1.23 to 1.33.
+
+### 1.33 Source impedance of the pass common-gate device
+
+With vcn held, comp_p still moved by 0.3 of vout, which limits the coupling current. Widening XMC2 to 160 um and raising the pass capacitor to 30 pF gave k_pass 1.59 at ff_hot, with the pass inner loop at 48.5 to 51.5 degrees at 15 mA. A 35 pF capacitor gave 1.78 but only 42.6 degrees at ss_cold. Raising the sink capacitor to 12 pF lifted k_sink at ff_hot from 1.52 to 1.63; widening XMCN instead raised the input current by 60 uA and was dropped.
+
+### 1.34 Power-up runaway of the adaptive folding current
+
+With XMC2 at 160 um, vout overshot to 1.79 V at power-up and stayed high for about 13 us (regulator alone, tt), against 1.33 V before. The strong sink at start-up drove the adaptive folding sinks far beyond what the load mirror could supply, so gate_p was pulled down and the pass turned fully on. An 80 uA limit shared by XMAD and XMAM caps the folding current, and the overshoot fell to 1.28 V. The first ripple run at ff_hot with the new coupling but without this limit gave 71.3 mV at 8.21 MHz, most likely because vout was still recovering inside the window.
+
+### 1.35 Quiescent current of the wider coupling
+
+The wider coupling and the new sense path raised the quiescent current to 625 uA at tt, over the specification's 600 uA. A 7.5 uA offset on the adaptive folding diode (XMAO), a 60 uA tail and 50 uA fixed folding sinks bring it to 550 uA at tt (`quiescent`). The adaptive share at 10 mA stays about 240 uA per side.
+
+### 1.36 Zero-current detector late at ss and 85 C
+
+At ss, 85 C and 1.6 V the detector opened the low-side switch after the inductor current had reversed, at -0.20 mA at 3 mA and 3.7 ns after the zero crossing. The threshold came from 20 uA in an rppd, about 0.93 mV, while the switch resistance rises to 1.83 ohm at that crossing, so the threshold was only 0.5 mA of inductor current against about 0.7 mA lost in the detector's lag. At ff, -20 C the same resistor gave 1.35 mA. The resistor was replaced by XNZD, three 10 um fingers of the switch's own device with its gate on vin, whose resistance tracks XNSW over process, temperature and supply, so the threshold is 20 uA x 2000/30 = 1.33 mA of inductor current at every corner. A 40 um copy (1 mA) left only 0.07 mA at ss, 85 C, below three sigma. The trip at 3 mA is now 0.33 mA at ss, 85 C and 0.51, 0.75 and 0.96 mA at ss_cold, tt and ff_hot, and the project rows `zcd_open_current` and `zcd_open_current_hot` keep the case. Eight mismatch samples at tt (`make crossings`, row `zcd_open_current_mismatch`) gave a sigma of 0.036 mA. The spread across corners is set by the detector's delay (6 to 24 ns of lead), not by offset, so the trip point can only come down with a faster detector.
+
+### 1.37 Hold entry opens the low-side switch early (not mended)
+
+At ss_cold the low-side switch opens 192 ns after hold entry at 15 mA with 3.8 to 4.9 mA still flowing, and lx falls to -0.87 V through the body diode (6.85 mA at tt, 1.05 mA at ff_hot). The hold level at ss_cold is 0.77 V, where the sample pair XNZH and XPZH measures about 620 kohm, so with 2.4 pF the hold creeps at about 0.07 mV/ns. Each auto-zero starts with c1 near ground, which pulls the hold about 8 mV down; a full P phase at 15 mA recovers most of it, but hold entry cuts the last P phase to about 15 ns, the hold stays about 4.5 mV low and the detector trips at lx near -4.8 mV. A wider pair does not cure it (an 8 um NMOS still measures 109 kohm at 0.77 V). The fix needs a new sample switch, for example a bootstrapped NMOS, or a sense device with a lower gate level. The effect is a short conduction of the body diode on disable, which no row of the specification measures.
+
+### 1.38 Phase of the loaded loop gain
+
+The loop measurement read its phase with cph, which unwraps between neighbouring points. With the new stage the loop gain at 2 and 15 mA has a notch below crossover, and cph added a whole turn there, so the phase margin read 407 to 417 degrees and the linear loop bench found no -180 degree crossing. The measurement now reads the principal phase: the margin is 180 degrees plus the phase at crossover, within +-180, and the gain margin is taken where the principal phase jumps from below -90 to above 90 degrees, interpolated on the zero of the imaginary part.
+
 ## 2 Attempts at missed rows
+
+Each table below lists the attempts at a row that was missed, with the run that gave each figure. Whole-circuit figures from scratch runs were taken with `signoff sim signoff/hybrid.toml BENCH --corner C --samples 0`, one thread per run, on the schematic unless the extracted core is named.
 
 ### 2.1 Ripple and undershoot
 
-Both rows are set by the output conductance of the linear stage above the loop band, because the comparator trips on the linear current, which only moves as vout moves.
+Both rows are set by the output conductance of the linear stage above the loop band and by the delay from a threshold crossing to the lx edge, because the comparator trips on the linear current, which only moves as vout moves.
 
-| Attempt | Change | Result |
+| Attempt | Change | Ripple at 10 mA, tt / ss_cold / ff_hot | Undershoot at tt |
+|---|---|---|---|
+| 1 | First cut: folded-cascode amplifier, 10 pF Miller capacitor from vout to the pass gate | 287.8 / 247.0 / 348.6 mV | 158.6 mV |
+| 2 | 30 pF Miller capacitor with a 30 uA tail | about 200 mV at tt (scratch run) | |
+| 3 | 10 mm pass and 3 mm sink with their replicas, standing-current servo, current-buffer coupling of both gates (1.11 to 1.18), first-cut sense path | 35.1 / 27.2 / 51.2 mV | 35.3 mV |
+| 4 | Attempt 3 with the loop-free conveyor and the comparator of 1.19 | 28.9 / 21.9 / 43.5 mV | |
+| 5 | Attempt 4 with the cascode gate line held, XMC2 widened and 30 pF and 12 pF of coupling (1.32 to 1.35) | 23.5 / not run / 38.6 mV | |
+
+The ripple row is met from attempt 5 on; the sign-off run recorded in the README gives the figures on the extracted core at every corner and in the mismatch samples. The undershoot row is met from attempt 3 on.
+
+### 2.2 Comparator delay
+
+The project row `comparator_delay` holds the comparator's delay on a 0.3 uA/ns ramp at in_n to 4 ns, from the plan's delay budget of 10 ns from a threshold crossing to the lx edge (`comparator_trip`).
+
+| Attempt | Change | Delay rising / falling, tt; ss_cold; ff_hot |
 |---|---|---|
-| 1 | First cut: folded-cascode amplifier, 10 pF Miller capacitor from vout to the pass gate, 10 uA tail | 250 mV peak to peak at 10 mA, inductor current 5.5 to 10 mA, near 1.7 MHz (scratch run of the ripple load at tt) |
-| 2 | 30 pF Miller capacitor with a 30 uA tail, to couple the pass gate more tightly to vout at the same loop bandwidth | about 200 mV peak to peak, inductor current 5.5 to 10.4 mA (same scratch run) |
+| 1 | Inputs on PMOS diodes mirrored 1:2 into a cross-coupled NMOS pair on internal nodes, 20 fF on each decision node (1.19, 1.20) | 5.34 / 5.30; 4.68 / 6.27; 5.36 / 4.87 ns |
+| 2 | Decision-node capacitors removed with chgtol set below their charge (1.30), cross halves widened to pull the trips to 10 and 2.5 uA (1.31) | 4.85 / 4.81; 3.95 / 5.80; 4.95 / 4.33 ns |
+| 3 | Variants of attempt 2: 1:4 mirrors, wider and narrower input devices, standing currents on the inputs, 1:1 mirrors, a higher clamp | 1:4 mirrors 4.64 ns falling at tt and 5.73 at ss_cold; the others were slower or moved the trips (standing currents 5 to 8 ns, 1:1 mirrors 6.5 ns rising, a higher clamp 0.3 to 0.9 ns faster falling with the falling trip at 3.0 uA) |
 
-The `class_ab_gout` block bench gives the linear stage's own output conductance at 5 MHz as 7.8, 12.3 and 19.1 mS at 0.5, 1 and 2 mA at tt, against the 50 mS that the ripple budget needs. The committed first cut (attempt 1) gives 287.8 mV at 3.05 MHz in the ripple bench and 158.6 mV of undershoot in the step bench at tt. The plan's remedy, an adaptive standing current of about 0.7 mA in both output devices with each gate coupled to vout, is the next attempt.
+Attempt 2 is committed. Its delay is the pair's slow approach to its trip on a 0.3 uA/ns ramp plus about 1.3 ns in the output buffer; the in_n node at low current is also slow, since removing the bench's 30 fF in_n wire load cut the falling delay at ss_cold from 5.71 to 4.55 ns. The row stays pending with these figures. The ripple row, which the delay budget serves, is met with the present delay.
+
+### 2.3 Standing current at the switching point
+
+The project row `standing_current_switching` holds the standing current at 1.25 mA of linear current, the mean of the comparator band, to 1.0 to 1.2 mA (`class_ab_gout`).
+
+| Attempt | Change | tt / ss_cold / ff_hot |
+|---|---|---|
+| 1 | Servo integrating a fifth of the sink replica current against 0.11 of a 1:100 pass replica current and a floor, with a soft drain clamp (XMQL) | 0.865 / 0.993 / 0.775 mA |
+| 2 | Servo with a flat ceiling: y pulled by the lesser of the pass share and a 1.75 uA ceiling, clamps on both copies, a cascoded sink replica | 1.10 / 1.17 / 1.03 mA, ripple 33.7 mV at ff_hot; withdrawn, because the operating point at ff_hot failed at random on one or two of nine loads whenever a size changed, and its slow settling (60 to 80 kHz crossover) raised the quiescent bench to 719 uA |
+| 3 | Attempt 1 with the coupling of 1.32 and 1.33 | 0.869 / 0.999 / 0.778 mA |
+
+A steeper slope of attempt 1 pushes ss_cold at 10 mA past the 1.5 mA ceiling (1.487 mA now), because its clamp is soft. The row stays pending with the figures of attempt 3; ripple and efficiency are met with them.
+
+### 2.4 Regulator's own loop at 2 mA
+
+The project row `linear_loop_phase_margin` holds the regulator alone (no idle inductor branch) to 45 degrees. After the coupling of 1.33 the first reading, with the phase measurement of 1.38, gave 44.2 degrees at tt and 2 mA; the whole-circuit row `loop_phase_margin` at the same load gives 47.7 degrees. One attempt is recorded, so the row stays pending.
 
 ## 3 Crossing runs
 
-The level shifter's block bench (`level_shifter_levels`, driven by the sequencer RTL with a hold of 4 cycles) was run at its worst crossing, ss at -20 C with vin at 2.0 V and the logic rail at 1.08 V (`signoff sim signoff/hybrid.toml level_shifter_levels --corner ss_cold --at vdd=2.0`). The output stayed below 0.039 V while its input was low, through the vin ramp too, and switched with delays of 3.56 ns rising and 1.93 ns falling. The other crossings of the specification have not been run yet.
+Every block's shortest bench was run once at the crossings of the specification's ranges (`make crossings`, a long sweep outside CI; its corners ff_wcs and ss_bcs are in `benches/crossings.toml`). The runs were made in pieces while the power stage was being mended, so `make crossings` has not been run end to end. The output stage and comparator were revised after these runs; their rows at the sign-off corners are in the README. The table gives the main figures.
+
+| Block | Bench | ss, 85 C, 1.6 V | ff, -20 C, 2.0 V | ff, 85 C, 1.6 V | ff, wcs passives | ss, bcs passives | Result |
+|---|---|---|---|---|---|---|---|
+| bias, divider | `bias_divider` | units 4.99 and 4.97 uA, ratio 2.4015 | 5.01 and 5.15 uA, 2.4012 | 5.00 and 5.03 uA, 2.4012 | 5.01 and 5.15 uA, 2.4015 | 4.99 and 4.94 uA, 2.4012 | pass |
+| level_shifter | `level_shifter_levels` | low 0.028 V, 7.6 and 2.7 ns | 0.033 V, 3.0 and 1.1 ns | 0.023 V, 5.5 and 1.5 ns | 0.021 V, 3.9 and 1.4 ns | 0.041 V, 6.3 and 2.5 ns | pass; 0.036 V at ss, -20 C, 2.0 V |
+| power_stage | `power_stage_loads` | zcd 0.33 mA at 3 mA, ctrl to lx 3.78 ns | 1.31 mA, 1.76 ns | 0.71 mA, 2.85 ns | 0.90 mA, 2.05 ns | 0.52 mA, 3.32 ns | switch delay misses 3.5 ns at ss, 85 C |
+| comparator | `comparator_trip` | delay 7.23 ns, trips 8.74 and 2.87 uA | 5.71 ns | 5.62 ns | 5.88 ns | 5.88 ns | misses 4 ns everywhere (2.2) |
+| conveyor | `conveyor_gain` | gain 0.973, tracking 1.45 ns | 1.030, 1.25 ns | 0.991, 1.17 ns | 1.039, 1.50 ns | 0.967, 1.32 ns | pass |
+| class_ab | `class_ab_gout`, standing current at 1.25 mA | 0.968 mA | 0.735 | 0.928 | 0.775 | 0.994 | misses 1.0 to 1.2 mA everywhere (2.3) |
+| coupling, ota | `ota_coupling`, k_pass and k_sink | 1.43 and 1.61 | 1.23 and 1.64 | 1.22 and 1.38 | 1.41 and 1.46 | 1.27 and 1.66 | before the coupling of 1.32 and 1.33 |
+| ota | `ota_headroom` | 52.8 mV | 99.7 mV | -25.7 mV | -35.5 mV | 77.6 mV | the ss_cold row's margin is gone at ff with 1.6 V, before 1.32 to 1.35 |
+| class_ab | `inner_loop_pass`, worst margin | 44.7 deg | 45.1 | 48.7 | 42.4 | 47.2 | before 1.33 |
+| class_ab | `inner_loop_sink`, worst margin | 110.9 deg | 115.0 | 180 | 180 | 105.3 | pass (180 means no crossover) |
+| sense core | `sense`, ratio error | 1.61 % | 6.29 % | 1.08 % | 4.62 % | 1.14 % | pass |
+
+The level shifter also ran at its worst crossing, ss at -20 C with vin at 2.0 V and the logic rail at 1.08 V (`signoff sim signoff/hybrid.toml level_shifter_levels --corner ss_cold --at vdd=2.0`): its output stayed at or below 0.036 V while its input was low. The zero-current detector's case at ss and 85 C is kept as the project row `zcd_open_current_hot` (1.36). Two cases are listed in `signoff/pending` under the key `crossings`: the switch delay at ss, 85 C (3.78 ns), and a rerun of the output stage and comparator crossings after their last revision. The power stage's final design was also run at tt with 85 C: zcd 0.63 mA at 3 mA and 2.69 ns from ctrl to lx.
