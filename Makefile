@@ -29,17 +29,17 @@ tools:
 # Simulation
 # ------------------------------------------------------------------------------
 
-typ: tools rtl
+typ: tools rtl $(CORE_NET)
 	$(SIGNOFF) sim signoff/hybrid.toml profile --corner tt
 
-corners: tools rtl
+corners: tools rtl $(CORE_NET)
 	@for corner in tt ss_cold ff_hot; do \
 	    for bench in regulation ripple efficiency step psrr loop startup; do \
-	        $(SIGNOFF) sim signoff/hybrid.toml $$bench --corner $$corner || exit 1; \
+	        $(SIGNOFF) sim signoff/hybrid.toml $$bench --corner $$corner --samples 0 || exit 1; \
 	    done; \
 	done
 
-mc: tools rtl
+mc: tools rtl $(CORE_NET)
 	$(SIGNOFF) sim signoff/hybrid.toml regulation --corner tt --samples 8
 	$(SIGNOFF) sim signoff/hybrid.toml ripple --corner tt --samples 8
 
