@@ -204,6 +204,21 @@ A steeper slope of attempt 1 pushes ss_cold at 10 mA past the 1.5 mA ceiling (1.
 
 The project row `linear_loop_phase_margin` holds the regulator alone (no idle inductor branch) to 45 degrees. After the coupling of 1.33 the first reading, with the phase measurement of 1.38, gave 44.2 degrees at tt and 2 mA; the whole-circuit row `loop_phase_margin` at the same load gives 47.7 degrees. One attempt is recorded, so the row stays pending.
 
+### 2.5 Time-step collapse at ss_cold under full load
+
+With chgtol=1e-16 (1.30) every whole-circuit run completes at tt and ff_hot, but at ss_cold the efficiency bench (15 mA) stops with "timestep too small" at vsup_r at 6.9 us and the step bench at 8.37 us, after the output stage's last revision; the startup, ripple and regulation benches complete there. The efficiency, function and undershoot rows are therefore not measured at ss_cold and stay pending. Scratch runs of the efficiency deck at ss_cold, one thread each:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | chgtol=1e-15, no step cap | stops at 4.4 us |
+| 2 | chgtol=1e-15 with the 1 ns step cap | stops at 4.58 us |
+| 3 | chgtol=1e-16, before the last output-stage revision | completes, 74.8 % |
+| 4 | chgtol=1e-16 with a 2 ns cap and trtol=1 | stops at 4.08 us |
+| 5 | chgtol=1e-16, method=trap | stops at 2.12 us |
+| 6 | chgtol=1e-16 and 100 pF from vsup_r to ground in the bench | completes, 75.4 %, 684 s |
+
+vsup_r lies between the bench's 0.1 ohm and 1 nH and carries no capacitance, so the inductor's current is all that the step control sees there when the switch turns on. Attempt 6 gives the node the capacitance of a real supply's output; it was found too late to run the whole sign-off again with it, so it is not in the benches yet. A run with chgtol=1e-17 had not finished when this was written.
+
 ## 3 Crossing runs
 
 Every block's shortest bench was run once at the crossings of the specification's ranges (`make crossings`, a long sweep outside CI; its corners ff_wcs and ss_bcs are in `benches/crossings.toml`). The runs were made in pieces while the power stage was being mended, so `make crossings` has not been run end to end. The output stage and comparator were revised after these runs; their rows at the sign-off corners are in the README. The table gives the main figures.
