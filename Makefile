@@ -2,8 +2,11 @@
 # Makefile    Build, simulate and sign off the hybrid supply
 # ==============================================================================
 
-SIGNOFF ?= signoff
-CONFIGS  = $(wildcard signoff/*.toml)
+SIGNOFF    ?= signoff
+PYTHON_EXE ?= python3
+CONFIGS     = $(wildcard signoff/*.toml)
+CORE_GDS    = build/layout/sense_core.gds
+CORE_NET    = build/extracted/sense_core_merged.spice
 
 .PHONY: all tools typ corners mc core crossings test clean
 
@@ -46,10 +49,6 @@ mc: tools rtl $(CORE_NET)
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-
-PYTHON_EXE ?= python3
-CORE_GDS    = build/layout/sense_core.gds
-CORE_NET    = build/extracted/sense_core_merged.spice
 
 core: $(CORE_NET)
 	$(SIGNOFF) run signoff/core.toml --only drc,lvs,pex
