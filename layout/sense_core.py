@@ -159,9 +159,8 @@ class Drawing:
 def place_mos(draw, kind, device, fingers, x, y):
     """Draws `fingers` fingers of `device` with its lower active edge at y."""
     d, g, s, b = device["pins"]
-    width = micron(device["params"]["w"]) // int(device["params"].get("ng", 1))
-    length = device["params"]["l"]
-    cell = draw.pcell(kind, {"w": f"{width * fingers / 1000:g}u", "l": length, "ng": str(fingers)}, x, y)
+    width = finger_width(device)
+    cell = draw.pcell(kind, mos_params(device, fingers), x, y)
     strips = [bx for bx in draw.shapes(cell, "m1") if bx.height() >= width - 10]
     gates = [bx for bx in draw.shapes(cell, "poly") if bx.height() > width]
 
@@ -205,7 +204,7 @@ def route(draw, channels, trunk_x, supplies):
         nets = sorted({p[0] for p in pins}, key=lambda n: (n not in supplies, n))
         y = y_low
         for net in nets:
-            width = POWER if net in supplies else TRACK
+            width = track_width(net, supplies)
             centre = y + width // 2
             y += width + PITCH - TRACK
             xs = []
@@ -228,7 +227,7 @@ def route(draw, channels, trunk_x, supplies):
                 draw.via("via2", trunk_x[net], centre)
             spans[net].append(centre)
     for net, ys in spans.items():
-        half = (POWER if net in supplies else TRACK) // 2
+        half = track_width(net, supplies) // 2
         draw.box("m3", trunk_x[net] - half, min(ys) - VIA_PAD, trunk_x[net] + half, max(ys) + VIA_PAD)
         trunks[net] = (min(ys), max(ys))
     return trunks
@@ -287,6 +286,15 @@ def finger_width(device):
     return micron(device["params"]["w"]) // int(device["params"].get("ng", 1))
 
 
+def mos_params(device, fingers):
+    width = finger_width(device)
+    return {"w": f"{width * fingers / 1000:g}u", "l": device["params"]["l"], "ng": str(fingers)}
+
+
+def track_width(net, supplies):
+    return POWER if net in supplies else TRACK
+
+
 def dummy_of(device):
     bulk, width = device["pins"][3], finger_width(device)
     return {"name": "dummy", "model": device["model"], "pins": [bulk] * 4,
@@ -308,7 +316,7 @@ def row_nets(pieces):
 
 
 def channel_height(nets, supplies):
-    return sum((POWER if n in supplies else TRACK) + PITCH - TRACK for n in nets) + ROW_MARGIN
+    return sum(track_width(n, supplies) + PITCH - TRACK for n in nets) + ROW_MARGIN
 
 
 def piece_width(draw, piece, arg):
@@ -318,9 +326,7 @@ def piece_width(draw, piece, arg):
     if piece == "tap":
         return 780
     fingers = 2 if piece == "dummy" else arg
-    width = finger_width(device)
-    cell = draw.pcell(KIND[device["model"]], {"w": f"{width * fingers / 1000:g}u", "l": device["params"]["l"],
-                                              "ng": str(fingers)}, None, None)
+    cell = draw.pcell(KIND[device["model"]], mos_params(device, fingers), None, None)
     return draw.shapes(cell, "activ")[-1].right
 
 
@@ -416,14 +422,14 @@ def main(out):
     nets = sorted(nets, key=lambda n: (n not in supplies, n))
     trunk_x, x = {}, right + 2000
     for net in nets:
-        width = POWER if net in supplies else TRACK
+        width = track_width(net, supplies)
         trunk_x[net] = x + width // 2
         x += width + PITCH - TRACK
 
     # conveyor rows, then its passives, beside the trunks
     edge = x + 2000
     left = edge + 2000
-    conveyor_right, y = draw_column(draw, rows, left, supplies, channels, False, edge)
+    _, y = draw_column(draw, rows, left, supplies, channels, False, edge)
     low, x, top = len(draw.pins), left, y
     base = y + channel_height({p for d in passives for p in d["pins"][:2]}, supplies) + ROW_MARGIN
     for device in passives:
@@ -437,7 +443,7 @@ def main(out):
     for net in ports:
         if net not in trunks:
             raise SystemExit(f"sense_core.py: port {net} has no connection")
-        half = (POWER if net in supplies else TRACK) // 2
+        half = track_width(net, supplies) // 2
         low_y = trunks[net][0]
         draw.box("m3pin", trunk_x[net] - half, low_y - VIA_PAD, trunk_x[net] + half, low_y + VIA_PAD)
         draw.top.shapes(draw.layer["m3text"]).insert(db.Text(net, db.Trans(db.Vector(trunk_x[net], low_y))))
