@@ -9,7 +9,7 @@ class_ab_gout: output conductance and standing current of the linear stage
 
 .param iload=1m
 .include $ROOT/benches/linear_fixture.sp
-Vfb    fb_div   fb_amp  0
+Vdiv   vout     div_top 0
 
 * load and test current
 Iload  vout     0       dc {iload} ac 1

@@ -2,7 +2,7 @@ comparator_trip: delays on a slow ramp and trip points of the current comparator
 * ==============================================================================
 * comparator_trip.sp    Ramp delays and trip points of the comparator
 * ==============================================================================
-* CPU time at tt: 27 s (signoff sim, one thread, 8-core machine)
+* CPU time at tt: 30 s (signoff run in the rehearsal of 3c8d9c0, one thread, 8-core machine)
 
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/conveyor.sp

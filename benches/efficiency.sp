@@ -2,7 +2,7 @@ efficiency: power efficiency and inductor share at 15 mA
 * ==============================================================================
 * efficiency.sp    Efficiency and inductor share at 15 mA
 * ==============================================================================
-* CPU time at tt: 256 s (signoff sim, one thread, 8-core machine)
+* CPU time at tt: 938 s (signoff run in the rehearsal of 3c8d9c0, one thread, 8-core machine)
 * Input power counts the input supply and the logic rail.
 
 .param hold=0
@@ -11,7 +11,8 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 15m)
 
-.tran 5n 8.5u uic
+* step capped below the regeneration time of the comparator's pair (design notes 1.39)
+.tran 5n 8.5u 0 100p uic
 .save v(vout) v(vsup) v(vlogic) i(Vsup) i(Vlog) i(Lout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/efficiency.sp

@@ -1,8 +1,9 @@
 * ==============================================================================
 * linear_fixture.sp    Linear regulator alone, for block benches
 * ==============================================================================
-* The deck joins or breaks the divider tap (fb_div) and the amplifier input
-* (fb_amp), and adds its own load.
+* The deck joins or breaks the output (vout) and the divider's top (div_top),
+* as the whole circuit's Kelvin line does, and adds its own load. The divider's
+* feed-forward capacitor stays inside the loop either way.
 
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/ota.sp
@@ -17,8 +18,8 @@ Iref   iref     0       5u
 Rrefi  iref     0       10meg
 
 XBIAS  vin 0 iref nb                             bias
-XOTA   vin 0 iref nb vref fb_amp gate_p gate_n comp_p comp_n ota
+XOTA   vin 0 iref nb vref fb gate_p gate_n comp_p comp_n ota
 XOUT   vin 0 gate_p gate_n vout vsense           class_ab
 XCPL   vout comp_p comp_n                        coupling
-XDIV   vout fb_div 0                             divider
+XDIV   div_top fb 0                              divider
 Vsense vsense   vout    0

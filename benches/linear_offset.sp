@@ -5,7 +5,7 @@ linear_offset: output error of the regulator alone
 
 .param iload=1m
 .include $ROOT/benches/linear_fixture.sp
-Vfb    fb_div   fb_amp  0
+Vdiv   vout     div_top 0
 
 Iload  vout     0       {iload}
 

@@ -7,7 +7,7 @@ ota_coupling: gate coupling of the error amplifier
 
 .param iload=10m
 .include $ROOT/benches/linear_fixture.sp
-Vfb    fb_div   fb_amp  0
+Vdiv   vout     div_top 0
 
 XCL    vout     0       cap_cmim w=577u l=577u
 Iload  vout     0       dc {iload} ac 1

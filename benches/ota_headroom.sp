@@ -7,7 +7,7 @@ ota_headroom: saturation margins of the amplifier at full load
 
 .param iload=15m
 .include $ROOT/benches/linear_fixture.sp
-Vfb    fb_div   fb_amp  0
+Vdiv   vout     div_top 0
 
 XCL    vout     0       cap_cmim w=577u l=577u
 Iload  vout     0       {iload}

@@ -1,6 +1,6 @@
 ota_pole: pass-gate pole of the error amplifier
 * ==============================================================================
-* ota_pole.sp    Pass-gate pole with the loop opened at the divider tap
+* ota_pole.sp    Pass-gate pole with the loop opened at the divider's top
 * ==============================================================================
 * The pass gate is the amplifier's output and carries the pass's gate
 * capacitance and the Miller capacitor. The pole is taken where the gain from
@@ -13,14 +13,14 @@ XCL    vout     0       cap_cmim w=577u l=577u
 Iload  vout     0       {iload}
 
 * loop break
-Lbreak fb_div   fb_amp  1k
-Cinj   fb_amp   inj     1
+Lbreak vout     div_top 1k
+Cinj   div_top  inj     1
 Vinj   inj      0       dc 0 ac 1
 
 .control
 op
 ac dec 40 10 100meg
-let gate_gain = vdb(gate_p) - vdb(fb_amp)
+let gate_gain = vdb(gate_p) - vdb(fb)
 meas ac gain_low find gate_gain at=10
 let gain_corner = gain_low - 3
 meas ac pole_hz when gate_gain=gain_corner fall=1

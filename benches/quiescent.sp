@@ -2,7 +2,7 @@ quiescent: input current at no load
 * ==============================================================================
 * quiescent.sp    Input current at no load
 * ==============================================================================
-* CPU time at tt: 42 s (signoff sim, one thread, 8-core machine)
+* CPU time at tt: 40 s (signoff run in the rehearsal of 3c8d9c0, one thread, 8-core machine)
 * Taken from a transient, because a failed operating point turns silently
 * into a transient one.
 

@@ -2,7 +2,7 @@ regulation: mean output at 0, 3 and 15 mA
 * ==============================================================================
 * regulation.sp    Mean output error over load
 * ==============================================================================
-* CPU time at tt: 590 s (signoff sim, one thread, 8-core machine)
+* CPU time at tt: 956 s at 1.6 V, 1668 s at 2.0 V (signoff run in the rehearsal of 3c8d9c0, one thread, 8-core machine)
 
 .param hold=0
 Vsup   vsup     0       PWL(0 0  1u {vdd})

@@ -2,7 +2,7 @@ ripple: steady output ripple at 10 mA
 * ==============================================================================
 * ripple.sp    Output ripple and switching frequency at 10 mA
 * ==============================================================================
-* CPU time at tt: 263 s (signoff sim, one thread, 8-core machine)
+* CPU time at tt: 963 s (signoff run in the rehearsal of 3c8d9c0, one thread, 8-core machine)
 
 .param hold=0
 Vsup   vsup     0       PWL(0 0  1u {vdd})
@@ -10,7 +10,8 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 10m)
 
-.tran 5n 8.5u uic
+* step capped below the regeneration time of the comparator's pair (design notes 1.39)
+.tran 5n 8.5u 0 100p uic
 .save v(vout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/ripple.sp

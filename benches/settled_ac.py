@@ -22,7 +22,7 @@ CONTROL = re.compile(r"^\s*\.control\b.*?^\s*\.endc\b[^\n]*\n?",
 NODE_IC = re.compile(r"^\.ic\s+(v\(\S+\))\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 SETTLE_STEP = "2n"
-SETTLE_STOP = "6u"
+SETTLE_STOP = "12u"
 SETTLE_MAX  = "5n"
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@ startup: power-up with enable high and 80 ohm load
 * ==============================================================================
 * startup.sp    Power-up through the soft-start hold
 * ==============================================================================
-* CPU time at tt: 384 s (signoff sim, one thread, 8-core machine)
+* CPU time at tt: 1908 s (signoff sim with the step cap, one thread, 8-core machine)
 * vin ramps in 1 us with en high. The settling time runs from the end of the
 * ramp to the last entry of vout into 1.2 V +- 48 mV.
 
@@ -13,7 +13,8 @@ Vsup   vsup     0       PWL(0 0 1u {vdd})
 Rload  vout     0       80
 Vset   load_set 0       0
 
-.tran 5n 20u uic
+* step capped below the regeneration time of the comparator's pair (design notes 1.39)
+.tran 5n 20u 0 100p uic
 .save v(vout) v(vin) v(release) v(lx) v(xdut.xpwr.pg)
 
 .include $ROOT/benches/measure/startup.sp

@@ -134,7 +134,7 @@ The first cut measured 248 to 349 mV of ripple and 143 to 178 mV of undershoot, 
    * - 15
      - At 6 MHz the first cut's run list grows from 41 to about 70 minutes of CI before the core and faults are added.
      - medium
-     - Benches are retimed to the servo's settling, project rows share the locked rows' runs, and each bench's CPU time is recorded.
+     - Benches are retimed to the servo's settling, project rows share the locked rows' runs, and each bench's CPU time is recorded. The 1 ns step cap is gone: the time-step collapse was traced to Newton steps across the comparator pair's fold (design notes 1.39), and only the short switching decks and the start-up deck cap their step, at 100 ps. CI still misses its aim: the rehearsal of commit 3c8d9c0 took 112 minutes of wall time on 8 cores.
      - CI wall time of ``.ci/run``; the CPU table of the README
    * - 16
      - The inner loops of the coupled gates were never shown, and at 15 mA with the common-gate pole near 20 MHz the pass loop has about 33 degrees.
@@ -149,5 +149,5 @@ The first cut measured 248 to 349 mV of ripple and 143 to 178 mV of undershoot, 
    * - 18
      - The first cut's output offset had about 19 mV sigma, so 3 sigma exceeded 48 mV although the 8 fixed samples passed.
      - medium
-     - The input pair is wider and runs at 40 uA per side, and the folding sinks are strong-inversion L = 1 um devices fed from a filtered replica; the ``linear_offset`` bench gives 6.65 mV sigma over 8 samples at tt.
+     - The input pair is wider and runs at 40 uA per side, and the folding sinks are strong-inversion L = 1 um devices fed from a filtered replica; the folding cascodes are matched (design notes 1.40); the ``linear_offset`` bench gives 6.95 mV sigma over 8 samples at tt in the rehearsal of commit 3c8d9c0.
      - project row ``output_offset_sigma`` (``linear_offset``, 8 samples, sigma); ``vout_mean_mismatch``

@@ -33,12 +33,11 @@ XMP5  sense    in_n     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ matched to 
 * Decision pair
 * ------------------------------------------------------------------------------
 
-* The decision nodes carry device capacitance only, a few femtofarads, so
-* their charge stays below ngspice's default charge tolerance (chgtol, 1e-14 C).
-* The step control then cannot see the pair regenerate, and a step across a
-* flip stops on "timestep too small", with or without a 1 ns step cap.
-* Whole-circuit transients must run with chgtol=1e-15. A capacitor of 20 fF
-* on each node cured it only at tt and cost 1.5 ns of delay.
+* The decision nodes carry device capacitance only, about 9 fF, against up to
+* 130 uS of negative conductance near either trip. A simulator step longer
+* than about 100 ps meets an almost singular Newton matrix at a flip, so the
+* whole-circuit decks cap their step at 100 ps. Capacitors large enough for
+* the usual 5 ns step would cost several nanoseconds of delay.
 
 * diodes
 XMN1  ref      ref      gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta, small for speed

@@ -3,6 +3,10 @@
 * ==============================================================================
 * Twelve equal rppd units, seven over five, so the ratio is exactly 1.4 and
 * tracks over process and temperature. About 10 uA at 1.2 V.
+*
+* A feed-forward capacitor across the upper leg puts a zero near the
+* regulator's crossover at light load, where the output pole sits lowest and
+* the phase margin of the regulator alone was 44 degrees.
 
 .subckt divider vout fb gnd
 
@@ -14,6 +18,9 @@ XRU4  nu3   nu4   gnd  rppd w=0.5u l=18u
 XRU5  nu4   nu5   gnd  rppd w=0.5u l=18u
 XRU6  nu5   nu6   gnd  rppd w=0.5u l=18u
 XRU7  nu6   fb    gnd  rppd w=0.5u l=18u
+
+* feed-forward, zero at 1/(2 pi 70 kohm 1 pF), about 2.3 MHz; pole about 5.5 MHz
+XCFF  vout  fb    cap_cmim w=25.8u l=25.8u                    $ 1.0 pF
 
 * lower leg
 XRL1  fb    nl1   gnd  rppd w=0.5u l=18u

@@ -39,7 +39,7 @@ XMAN  an     an     gnd    gnd  sg13_hv_nmos w=15u  l=1u    ng=3
 XMAO  an     nb     gnd    gnd  sg13_hv_nmos w=3u   l=1u           $ 7.5 uA off the top, trims the no-load current
 
 * cascodes, XMC2 also returns the pass-gate coupling current
-XMC1  top1   vcn    fold1  gnd  sg13_hv_nmos w=80u  l=0.45u ng=8
+XMC1  top1   vcn    fold1  gnd  sg13_hv_nmos w=160u l=0.45u ng=16   $ matched to XMC2, so both folding nodes sit alike
 XMC2  gate_p vcn    comp_p gnd  sg13_hv_nmos w=160u l=0.45u ng=16   $ wide, for a low source impedance
 
 * cascode bias. XCVN holds vcn, because the coupling current otherwise drags

@@ -25,24 +25,27 @@ XPDMP lx         damp       vout       vin        sg13_hv_pmos w=80u    l=0.4u  
 
 XPRQ0 req_b      ctrl       vin        vin        sg13_hv_pmos w=8u     l=0.4u
 XPRQ1 req_b      enable     vin        vin        sg13_hv_pmos w=2u     l=0.4u              $ narrow, since its bulk couples the vin ramp into enable
-XNRQ0 req_b      ctrl       rq         gnd        sg13_hv_nmos w=8u     l=0.45u             $ req_b drives about 70 um of gates
+XNRQ0 req_b      ctrl       rq         gnd        sg13_hv_nmos w=8u     l=0.45u             $ req_b drives about 40 um of gates
 XNRQ1 rq         enable     gnd        gnd        sg13_hv_nmos w=8u     l=0.45u
-XPRQ2 req        req_b      vin        vin        sg13_hv_pmos w=2u     l=0.4u
-XNRQ2 req        req_b      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XPRQ2 req        req_b      vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNRQ2 req        req_b      gnd        gnd        sg13_hv_nmos w=8u     l=0.45u             $ req gates the pmos request, about 60 um
 
 * ------------------------------------------------------------------------------
 * Pmos switch driver
 * ------------------------------------------------------------------------------
 
-* request, once ng is low
-XPPC0 pon        req_b      pc         vin        sg13_hv_pmos w=24u    l=0.4u
-XPPC1 pc         ng         vin        vin        sg13_hv_pmos w=24u    l=0.4u
-XNPC0 pon        req_b      gnd        gnd        sg13_hv_nmos w=12u    l=0.45u
-XNPC1 pon        ng         gnd        gnd        sg13_hv_nmos w=24u    l=0.45u             $ trips near one threshold
+* ng sense for the request; the taper's three stages cover the rest of the
+* ng fall, so the pmos switch still waits for the nmos switch to open
+XPNG0 ng_b       ng         vin        vin        sg13_hv_pmos w=24u    l=0.4u   ng=2       $ trips at 0.86 to 1.27 V, well above the nmos threshold
+XNNG0 ng_b       ng         gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* request, once ng is low; the first stage of the taper
+XPPC0 p1         req        vin        vin        sg13_hv_pmos w=24u    l=0.4u              $ starts the turn-off edge
+XPPC1 p1         ng_b       vin        vin        sg13_hv_pmos w=4u     l=0.4u
+XNPC1 p1         ng_b       pc         gnd        sg13_hv_nmos w=32u    l=0.45u             $ late input next to p1; wide for 3.5 ns from ctrl to lx at ss, 85 C
+XNPC0 pc         req        gnd        gnd        sg13_hv_nmos w=32u    l=0.45u
 
 * taper
-XPPD1 p1         pon        vin        vin        sg13_hv_pmos w=24u    l=0.4u              $ wide early stages, for 3.5 ns from ctrl to lx at ss_cold
-XNPD1 p1         pon        gnd        gnd        sg13_hv_nmos w=12u    l=0.45u
 XPPD2 p2         p1         vin        vin        sg13_hv_pmos w=96u    l=0.4u   ng=8
 XNPD2 p2         p1         gnd        gnd        sg13_hv_nmos w=48u    l=0.45u  ng=4
 XPPD3 pg         p2         vin        vin        sg13_hv_pmos w=320u   l=0.4u   ng=32      $ 8 pF gate

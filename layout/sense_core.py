@@ -11,13 +11,22 @@
 # row, gates fall into the channel below it, each channel holds one Metal2
 # track per net, and each net has one Metal3 trunk at the right edge.
 
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 from collections import defaultdict
 
 PDK_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path[:0] = [PDK_PYTHON, os.path.join(PDK_PYTHON, "pycell4klayout-api", "source", "python")]
+
+# The kit's PyCell library writes and deletes a fixed file in the temporary
+# directory when it loads, so builds running side by side race on it. Each
+# build gets a temporary directory of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sense_core_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db          # noqa: E402
 import sg13g2_pycell_lib         # noqa: E402,F401  registers SG13_dev

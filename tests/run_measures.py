@@ -74,6 +74,8 @@ KNOWN_MISSES = {
 
 INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)
 FIGURE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+# ngspice reports a measurement that found nothing and goes on
+MEASURE_FAILED = re.compile(r"meas\S*\s.*failed!|Error:.*measure", re.IGNORECASE)
 
 
 def expand(text, workdir, copies):
@@ -171,6 +173,17 @@ def run_case(ngspice, measure, case):
 
     figures = read_figures(result.stdout)
     lines, passed, failed, hard = [], 0, 0, False
+
+    # A case that expects only figures must run every measurement cleanly:
+    # a measurement that found nothing is a fault even where the figures
+    # printed happen to stand.
+    if all(kind == "expect" for kind, _, _, _ in checks):
+        output = result.stdout + "\n" + result.stderr
+        misses = [line.strip() for line in output.splitlines()
+                  if MEASURE_FAILED.search(line)]
+        if misses:
+            lines.append(f"FAIL  {case}  a measurement failed: {misses[0]}")
+            failed += 1
     for kind, name, expected, tolerance in checks:
         raw = figures.get(name)
         value = number(raw)

@@ -6,10 +6,15 @@
 run
 meas tran t_release when v(release)=0.6 rise=1
 meas tran t_low  when v(vout)=1.152 cross=last
-meas tran t_high when v(vout)=1.248 cross=last from=1u
 let t_enter = t_low
-if t_high > t_enter
-  let t_enter = t_high
+
+* the upper edge of the band counts only where the output overshoots it
+meas tran v_peak max v(vout) from=1u
+if v_peak > 1.248
+  meas tran t_high when v(vout)=1.248 cross=last from=1u
+  if t_high > t_enter
+    let t_enter = t_high
+  end
 end
 
 * an output that ends outside the band has no settling time

@@ -158,6 +158,24 @@ At ss_cold the low-side switch opens 192 ns after hold entry at 15 mA with 3.8 t
 
 The loop measurement read its phase with cph, which unwraps between neighbouring points. With the new stage the loop gain at 2 and 15 mA has a notch below crossover, and cph added a whole turn there, so the phase margin read 407 to 417 degrees and the linear loop bench found no -180 degree crossing. The measurement now reads the principal phase: the margin is 180 degrees plus the phase at crossover, within +-180, and the gain margin is taken where the principal phase jumps from below -90 to above 90 degrees, interpolated on the zero of the imaginary part.
 
+### 1.39 Time-step collapse, the mechanism
+
+The ss_cold collapse of 2.5 was traced in the efficiency deck, which stops at 6.90 us with gear and at 2.12 us with method=trap. With ngspice's debug output every node of the solution is NaN from the first rejected step on, so the node named in the message is only the first one in ngspice's list and says nothing of the cause. The last accepted points show the comparator's sense node rising toward the decision pair's fold in 5 ns steps (0.37, 0.43, 0.50 and 0.58 V). The Newton step across the fold meets an almost singular Jacobian, because the pair's negative conductance is far above the companion conductance of its node at that step. A DC sweep of a source forcing the sense node gives up to 123 uS at ss_cold and 129 uS at ff and -20 C against 9.2 fF, while a 5 ns gear step gives 1.5 C/h = 2.8 uS. The iterate is thrown far out, PSP103 returns NaN beyond about 1e9 V (an operating point with a source at 1e9 V), and ngspice 45 starts every smaller step from that last iterate, so each retry meets NaN again and the step falls to 6e-21 s. The charge tolerance of 1.30 only changed how often a step landed on the fold.
+
+Keeping a 5 ns step regular would need about 430 fF on each decision node, many times the comparator's delay budget, so the comparator is unchanged. A step capped at 100 ps gives 1.5 C/h = 138 uS, above the worst negative conductance, so the pair's Jacobian stays regular through every flip. Most steps in switching runs are already shorter (81 ps on average in the efficiency deck at ss_cold), so the cap costs 15 to 40 % in the short switching decks (efficiency, step and ripple), which carry it. In the long decks it also holds the idle stretches at 100 ps, which took a regulation run at ss_cold past 30 minutes, so regulation and profile keep the 5 ns limit while their runs complete at every corner, and a deck that stops in this way takes the cap. The start-up deck took it after the rehearsal of commit 3c8d9c0, where its ss_cold run stopped at 7.71 us although a scratch run of the same corner a few hours earlier, with the previous power stage, had completed. With the cap the start-up deck at ss_cold completes (`signoff sim signoff/hybrid.toml startup --samples 0`, 1.10 us settling, 1514 s).
+
+### 1.40 Folding cascodes of unequal width
+
+The two folding cascodes XMC1 and XMC2 were 80 and 160 um wide, so the two folding nodes sat at different voltages, the folding sinks saw unequal drain voltages and the amplifier carried a systematic offset. Matching XMC1 to XMC2 moved the mean of the 8 `linear_offset` samples at tt from +7.0 to +0.3 mV (sigma 5.5 and 7.0 mV, within the scatter of 8 samples) and raised XMB1's margin at ss_cold from 88 to 129 mV, so the amplifier's headroom row went from 87.9 to 97.5 mV.
+
+### 1.41 Switch delay at ss and 85 C
+
+At ss, 85 C and 1.6 V the delay from ctrl to the lx edge at 15 mA was 3.78 ns against 3.5 ns, at turn-on. The PMOS driver's request gate was a NOR of req_b and ng, a two-high PMOS stack with a 24 um NMOS on ng, so `pon` rose only once ng had fallen well below vin - |Vtp| and was held until ng neared the NMOS threshold (0.64 V there). That gate took 0.47 ns after ng reached half supply, and it loaded req_b, which also starts the NMOS turn-off. A separate ng sense inverter (24 um PMOS over 1 um NMOS) now trips at 0.86 to 1.27 V over the corners and feeds a NAND with req (32 um NMOS each) that is the taper's first stage, so the stage count is unchanged. The three taper stages cover the rest of the ng fall: when pg reaches vin - 0.4 V, ng is below 0 V at ff_hot and at ff, -20 C, 2.0 V. The req inverter was widened to 4/8 um for its 60 um load, and req_b now drives 40 um instead of 70 um. Scratch runs of `power_stage_loads` give 3.26 ns at ss, 85 C, 2.86 ns at ss_cold, 2.23 ns at tt and 2.05 ns at ff_hot. The N-off to P-on dead time falls to 0.44 ns at ff_hot and 0.38 ns at ff, -20 C, 2.0 V, and the heavy-load loss is unchanged. The project row `switch_delay_hot` keeps the case. The current left in the low-side switch at hold entry (1.37) moved from 6.9 to 10.9 mA at tt, because hold entry now cuts the last PMOS pulse to about 3.5 ns and the detector's hold sample does not settle; no row measures it.
+
+### 1.42 Time reversal in the sequencer's co-simulation (not mended)
+
+In the rehearsal of 3c8d9c0 the ripple and step runs at ff_hot, both with the 100 ps cap, printed "Error: time reversal (3.00565e-07->3.005636626e-07) in Icarus Shim VPI!" and then ran to the end (205,097 and 179,882 points). ngspice had stepped back 1.4 ps behind a time it had already given the Icarus shim of the sequencer (`d_cosim`), near the clock edge at 300 ns. The efficiency run at ff_hot, whose deck matches the ripple deck up to 2 us, did not show it. `signoff` voids a run on any ngspice error, so the ripple, undershoot and ripple_stretch rows were not measured at ff_hot, although the runs printed 27.9 mV and 25.2 mV. The cause lies in how the analog step's rejection meets the event queue of the co-simulation. It was found at the end of the session and is not mended.
+
 ## 2 Attempts at missed rows
 
 Each table below lists the attempts at a row that was missed, with the run that gave each figure. Whole-circuit figures from scratch runs were taken with `signoff sim signoff/hybrid.toml BENCH --corner C --samples 0`, one thread per run, on the schematic unless the extracted core is named.
@@ -202,11 +220,13 @@ A steeper slope of attempt 1 pushes ss_cold at 10 mA past the 1.5 mA ceiling (1.
 
 ### 2.4 Regulator's own loop at 2 mA
 
-The project row `linear_loop_phase_margin` holds the regulator alone (no idle inductor branch) to 45 degrees. After the coupling of 1.33 the first reading, with the phase measurement of 1.38, gave 44.2 degrees at tt and 2 mA; the whole-circuit row `loop_phase_margin` at the same load gives 47.7 degrees. One attempt is recorded, so the row stays pending.
+The project row `linear_loop_phase_margin` holds the regulator alone (no idle inductor branch) to 45 degrees. After the coupling of 1.33 the first reading, with the phase measurement of 1.38, gave 44.2 degrees at tt and 2 mA; the whole-circuit row `loop_phase_margin` at the same load gave 47.7 degrees.
+
+The second attempt puts a 1 pF feed-forward capacitor across the divider's upper leg (zero near 2.3 MHz, pole near 5.5 MHz), and the bench breaks the loop between the output and the divider's top, where the whole circuit's loop bench injects, so the capacitor is inside the loop. Scratch runs (`signoff sim`, one corner each) give a worst margin of 62.3 degrees at tt and 2 mA, 64.0 at ss_cold and 69.4 at ff_hot, with gain margins of 19.8 dB or more. Without overshoot the start-up no longer crosses the band's upper edge, so the start-up measurement reads that edge only where the output peaks above it. The whole-circuit loop at ss_cold gives 70.4 degrees at 2 mA.
 
 ### 2.5 Time-step collapse at ss_cold under full load
 
-With chgtol=1e-16 (1.30) every whole-circuit run completes at tt and ff_hot, but at ss_cold the efficiency bench (15 mA) stops with "timestep too small" at vsup_r at 6.9 us and the step bench at 8.37 us, after the output stage's last revision; the startup, ripple and regulation benches complete there. The efficiency, function and undershoot rows are therefore not measured at ss_cold and stay pending. Scratch runs of the efficiency deck at ss_cold, one thread each:
+With chgtol=1e-16 (1.30) every whole-circuit run completes at tt and ff_hot, but at ss_cold the efficiency bench (15 mA) stops with "timestep too small" at vsup_r at 6.9 us and the step bench at 8.37 us, after the output stage's last revision; the startup, ripple and regulation benches complete there. The efficiency, function and undershoot rows were therefore not measured at ss_cold. Scratch runs of the efficiency deck at ss_cold, one thread each:
 
 | Attempt | Change | Result |
 |---|---|---|
@@ -217,7 +237,19 @@ With chgtol=1e-16 (1.30) every whole-circuit run completes at tt and ff_hot, but
 | 5 | chgtol=1e-16, method=trap | stops at 2.12 us |
 | 6 | chgtol=1e-16 and 100 pF from vsup_r to ground in the bench | completes, 75.4 %, 684 s |
 
-vsup_r lies between the bench's 0.1 ohm and 1 nH and carries no capacitance, so the inductor's current is all that the step control sees there when the switch turns on. Attempt 6 gives the node the capacitance of a real supply's output; it was found too late to run the whole sign-off again with it, so it is not in the benches yet. A run with chgtol=1e-17 had not finished when this was written.
+Earlier scratch runs on a branch that did not land gave the bench's supply node 100 pF with 0.3 to 3.2 ohm, or 10 ohm across the bond wire: four of seven variants completed, and the regulation bench at ss_cold then stopped at 20.9 us. Completion depended on the step history, which 1.39 explains. The runs below restart from the efficiency deck of the committed circuit at ss_cold (before 1.40 and the divider's capacitor), one thread each:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 7 | none (reference) | stops at 6.90 us, 597 s |
+| 8 | method=trap; with newtrunc (ignored by this ngspice build), gmin=1e-11 or itl4=100 as well | each stops at 2.12 us |
+| 9 | method=trap, ideal resistors in place of every rppd | stops at 3.08 us |
+| 10 | method=trap, 1 fF on each decision node | stops at 4.22 us |
+| 11 | 5 fF on each decision node | completes, 75.41 %, 718 s |
+| 12 | chgtol=1e-18 | completes, 75.40 %, 1182 s |
+| 13 | step capped at 1 ns, 200 ps and 100 ps | each completes, 75.40 %, 759, 827 and 939 s |
+
+Attempts 11 to 13 only show that a changed step history passes this one case. The 100 ps cap of 1.39 is the one that keeps the decision pair's Jacobian regular by construction, so it is committed in the efficiency, step, ripple and start-up decks. With it, scratch runs at ss_cold give 75.34 % efficiency with an inductor share of 90.5 % (efficiency deck), 9.6 mV of undershoot (step deck, 752 s) and 14.1 mV of ripple (ripple deck, 929 s).
 
 ## 3 Crossing runs
 
@@ -227,7 +259,7 @@ Every block's shortest bench was run once at the crossings of the specification'
 |---|---|---|---|---|---|---|---|
 | bias, divider | `bias_divider` | units 4.99 and 4.97 uA, ratio 2.4015 | 5.01 and 5.15 uA, 2.4012 | 5.00 and 5.03 uA, 2.4012 | 5.01 and 5.15 uA, 2.4015 | 4.99 and 4.94 uA, 2.4012 | pass |
 | level_shifter | `level_shifter_levels` | low 0.028 V, 7.6 and 2.7 ns | 0.033 V, 3.0 and 1.1 ns | 0.023 V, 5.5 and 1.5 ns | 0.021 V, 3.9 and 1.4 ns | 0.041 V, 6.3 and 2.5 ns | pass; 0.036 V at ss, -20 C, 2.0 V |
-| power_stage | `power_stage_loads` | zcd 0.33 mA at 3 mA, ctrl to lx 3.78 ns | 1.31 mA, 1.76 ns | 0.71 mA, 2.85 ns | 0.90 mA, 2.05 ns | 0.52 mA, 3.32 ns | switch delay misses 3.5 ns at ss, 85 C |
+| power_stage | `power_stage_loads` | zcd 0.33 mA at 3 mA, ctrl to lx 3.78 ns | 1.31 mA, 1.76 ns | 0.71 mA, 2.85 ns | 0.90 mA, 2.05 ns | 0.52 mA, 3.32 ns | switch delay missed 3.5 ns at ss, 85 C before 1.41 (3.26 ns after it) |
 | comparator | `comparator_trip` | delay 7.23 ns, trips 8.74 and 2.87 uA | 5.71 ns | 5.62 ns | 5.88 ns | 5.88 ns | misses 4 ns everywhere (2.2) |
 | conveyor | `conveyor_gain` | gain 0.973, tracking 1.45 ns | 1.030, 1.25 ns | 0.991, 1.17 ns | 1.039, 1.50 ns | 0.967, 1.32 ns | pass |
 | class_ab | `class_ab_gout`, standing current at 1.25 mA | 0.968 mA | 0.735 | 0.928 | 0.775 | 0.994 | misses 1.0 to 1.2 mA everywhere (2.3) |
@@ -237,4 +269,4 @@ Every block's shortest bench was run once at the crossings of the specification'
 | class_ab | `inner_loop_sink`, worst margin | 110.9 deg | 115.0 | 180 | 180 | 105.3 | pass (180 means no crossover) |
 | sense core | `sense`, ratio error | 1.61 % | 6.29 % | 1.08 % | 4.62 % | 1.14 % | pass |
 
-The level shifter also ran at its worst crossing, ss at -20 C with vin at 2.0 V and the logic rail at 1.08 V (`signoff sim signoff/hybrid.toml level_shifter_levels --corner ss_cold --at vdd=2.0`): its output stayed at or below 0.036 V while its input was low. The zero-current detector's case at ss and 85 C is kept as the project row `zcd_open_current_hot` (1.36). Two cases are listed in `signoff/pending` under the key `crossings`: the switch delay at ss, 85 C (3.78 ns), and a rerun of the output stage and comparator crossings after their last revision. The power stage's final design was also run at tt with 85 C: zcd 0.63 mA at 3 mA and 2.69 ns from ctrl to lx.
+The level shifter also ran at its worst crossing, ss at -20 C with vin at 2.0 V and the logic rail at 1.08 V (`signoff sim signoff/hybrid.toml level_shifter_levels --corner ss_cold --at vdd=2.0`): its output stayed at or below 0.036 V while its input was low. The zero-current detector's case at ss and 85 C is kept as the project row `zcd_open_current_hot` (1.36). The switch delay at ss, 85 C was mended (1.41) and is kept as the project row `switch_delay_hot`. One case stays listed in `signoff/pending` under the key `crossings`: a rerun of the output stage and comparator crossings after their last revision. The power stage of 1.41 was also run at tt with 85 C: zcd 0.62 mA at 3 mA and 2.41 ns from ctrl to lx.
