@@ -96,7 +96,7 @@ crossings: tools rtl $(CORE_NET)
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: tools rtl soft_start_tb check-measures check-layout $(CORE_NET)
+test: tools rtl soft_start_tb check-measures check-layout check-trunks $(CORE_NET)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \

@@ -73,6 +73,13 @@ WELL_GAP   = 4000         # between wells or buried layers of other nets
 ROW_MARGIN = 1500         # between a row's devices and its channels
 STRAP      = 300          # gate poly strap height
 GATE_END   = 180          # gate poly beyond the active
+VIA_ARRAY  = 480          # cut pitch in a via array, 0.29 um apart
+
+# The pass's 16 mA runs in the vin and vout trunks and splits four ways over
+# the pass rows' tracks. Trunks stay below 10 um, where Metal3 would need the
+# wide-line spacing of 0.6 um.
+TRUNK = {"vin": 9600, "vout": 9600}
+FEED  = {"vin": 3000, "vout": 3000}
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m1pin": (8, 2),
@@ -160,6 +167,18 @@ class Drawing:
         self.box(layer, x - half, y - half, x + half, y + half)
 
 
+def via_array(draw, layer, box):
+    """Fills the overlap of two wide metals with cuts, 100 nm inside its edges."""
+    inner = box.enlarged(-100, -100)
+    columns = max(1, (inner.width() - VIA) // VIA_ARRAY + 1)
+    rows = max(1, (inner.height() - VIA) // VIA_ARRAY + 1)
+    x0 = (inner.center().x - (columns - 1) * VIA_ARRAY // 2) // 5 * 5
+    y0 = (inner.center().y - (rows - 1) * VIA_ARRAY // 2) // 5 * 5
+    for column in range(columns):
+        for row in range(rows):
+            draw.via(layer, x0 + column * VIA_ARRAY, y0 + row * VIA_ARRAY)
+
+
 # ------------------------------------------------------------------------------
 # Row pieces
 # ------------------------------------------------------------------------------
@@ -232,12 +251,16 @@ def route(draw, channels, trunk_x, supplies):
                 draw.box("m4", trunk_x[net] - VIA_PAD // 2, centre - TRACK // 2, edge + VIA_PAD // 2,
                          centre + TRACK // 2)
                 draw.via("via3", trunk_x[net], centre)
+            elif net in supplies:
+                left = trunk_x[net] - trunk_width(net, supplies) // 2
+                via_array(draw, "via2", db.Box(left, centre - width // 2, trunk_x[net] + VIA_PAD // 2,
+                                               centre + width // 2))
             else:
                 draw.via("via2", trunk_x[net], centre)
             spans[net].append(centre)
     for net, ys in spans.items():
-        half = track_width(net, supplies) // 2
-        draw.box("m3", trunk_x[net] - half, min(ys) - VIA_PAD, trunk_x[net] + half, max(ys) + VIA_PAD)
+        half, end = trunk_width(net, supplies) // 2, max(VIA_PAD, track_width(net, supplies) // 2)
+        draw.box("m3", trunk_x[net] - half, min(ys) - end, trunk_x[net] + half, max(ys) + end)
         trunks[net] = (min(ys), max(ys))
     return trunks
 
@@ -301,7 +324,11 @@ def mos_params(device, fingers):
 
 
 def track_width(net, supplies):
-    return POWER if net in supplies else TRACK
+    return FEED.get(net, POWER) if net in supplies else TRACK
+
+
+def trunk_width(net, supplies):
+    return TRUNK.get(net, POWER) if net in supplies else TRACK
 
 
 def dummy_of(device):
@@ -431,7 +458,7 @@ def main(out):
     nets = sorted(nets, key=lambda n: (n not in supplies, n))
     trunk_x, x = {}, right + 2000
     for net in nets:
-        width = track_width(net, supplies)
+        width = trunk_width(net, supplies)
         trunk_x[net] = x + width // 2
         x += width + PITCH - TRACK
 
@@ -452,7 +479,7 @@ def main(out):
     for net in ports:
         if net not in trunks:
             raise SystemExit(f"sense_core.py: port {net} has no connection")
-        half = track_width(net, supplies) // 2
+        half = trunk_width(net, supplies) // 2
         low_y = trunks[net][0]
         draw.box("m3pin", trunk_x[net] - half, low_y - VIA_PAD, trunk_x[net] + half, low_y + VIA_PAD)
         draw.top.shapes(draw.layer["m3text"]).insert(db.Text(net, db.Trans(db.Vector(trunk_x[net], low_y))))

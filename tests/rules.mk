@@ -4,10 +4,15 @@
 
 PYTHON ?= python3
 
-.PHONY: check-measures check-layout
+.PHONY: check-measures check-layout check-trunks
 
 check-measures:
 	$(PYTHON) tests/run_measures.py
 
 check-layout:
 	$(PYTHON) tests/test_merge_fingers.py
+	$(PYTHON_EXE) tests/test_trunk_check.py
+
+# supply trunks of the drawn core against the kit's current limits
+check-trunks: $(CORE_GDS)
+	$(PYTHON_EXE) layout/trunk_check.py $(CORE_GDS)
