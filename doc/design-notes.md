@@ -270,3 +270,27 @@ Every block's shortest bench was run once at the crossings of the specification'
 | sense core | `sense`, ratio error | 1.61 % | 6.29 % | 1.08 % | 4.62 % | 1.14 % | pass |
 
 The level shifter also ran at its worst crossing, ss at -20 C with vin at 2.0 V and the logic rail at 1.08 V (`signoff sim signoff/hybrid.toml level_shifter_levels --corner ss_cold --at vdd=2.0`): its output stayed at or below 0.036 V while its input was low. The zero-current detector's case at ss and 85 C is kept as the project row `zcd_open_current_hot` (1.36). The switch delay at ss, 85 C was mended (1.41) and is kept as the project row `switch_delay_hot`. One case stays listed in `signoff/pending` under the key `crossings`: a rerun of the output stage and comparator crossings after their last revision. The power stage of 1.41 was also run at tt with 85 C: zcd 0.62 mA at 3 mA and 2.41 ns from ctrl to lx.
+
+## 4 Supply trunks of the drawn core
+
+The core's rows reach their supplies through Metal2 tracks in the channels and one Metal3 trunk per net at the right edge, with each pin at the lower end of its trunk. The extraction holds capacitance only, so the trunks' resistance is not simulated and is checked from the built GDS by `layout/trunk_check.py` (`make check-trunks`, part of `make test`). The case is the switch in hold at full load, where the pass carries the 15 mA load and about 1 mA of standing current, split evenly over its four rows, so the vin and vout trunks carry 16 mA and each pass row's track 4 mA. The gnd trunk carries up to 1.5 mA of the sink's standing current over its two rows, and 0.25 mA is added for the conveyor, whose two mirror branches carry about 0.1 mA each with 80 uA of replica current. The sink rows on vout are counted as if they carried a pass row's share, which overstates only the middle of that trunk. A track's drop is taken with its full current over its whole length, twice the drop with the fingers' current spread evenly along it.
+
+The current limits come from the SG13G2 Process Specification (Rev. 1.2, section 2.15, Maximum Current Densities), which gives them for 11 years at 105 C: 2 mA/um for Metal2 to Metal5 wider than 0.3 um (0.6 mA for narrower lines), 1 mA/um for Metal1 wider than 0.36 um and 0.4 mA for each Via1 to Via4 cut. The open SG13G2 Layout Rules (Rev. 0.4) and the kit's KLayout technology give no current limit, and the kit's LEF technology for the standard cells repeats the same figures. 105 C is the only temperature given and lies above the 85 C of the operating range, so the figures were used unchanged. Sheet resistances are the maximum values of the same document (section 2.13), 0.103 ohm/sq for Metal2 and Metal3, and a via cut is taken as 20 ohm (section 2.14).
+
+As first drawn, every supply trunk and track was 2 um wide and each track met its trunk through a single Via2 cut. The vin and vout trunks then ran at 8 mA/um, four times the limit, each pass row's cut carried 4 mA against 0.4 mA, and each sink row's cut on gnd 0.88 mA. The pass rows' tracks sat exactly at 2 mA/um with an even split, and the rows nearest the pins take more than their quarter. The vin and vout trunks were widened to 9.6 um, below the 10 um at which Metal3 needs the 0.6 um wide-line spacing (rule Mn.f), and their tracks to 3 um. Every supply track now meets its trunk through an array of Via2 cuts at a 0.48 um pitch that fills their overlap, and the trunks reach over the outer tracks to hold the arrays. The core grew from 64,075 to 72,852 um2. The table gives the path from each pin to the farthest row it serves, as printed by `make check-trunks` on the widened drawing.
+
+| Net | Layer | Width | Length | Resistance | Drop at full load | Current density | Limit |
+|---|---|---|---|---|---|---|---|
+| vin | Metal3 trunk | 9.6 um | 181.8 um | 1.95 ohm | 17.2 mV | 1.67 mA/um | 2 mA/um |
+| vin | Metal2 track | 3.0 um | 277.6 um | 9.53 ohm | 38.1 mV | 1.33 mA/um | 2 mA/um |
+| vin | Via2, 60 cuts | | | 0.33 ohm | 1.3 mV | 0.067 mA/cut | 0.4 mA/cut |
+| vout | Metal3 trunk | 9.6 um | 185.1 um | 1.99 ohm | 23.3 mV | 1.67 mA/um | 2 mA/um |
+| vout | Metal2 track | 3.0 um | 281.7 um | 9.67 ohm | 38.7 mV | 1.33 mA/um | 2 mA/um |
+| vout | Via2, 60 cuts | | | 0.33 ohm | 1.3 mV | 0.067 mA/cut | 0.4 mA/cut |
+| gnd | Metal3 trunk | 2.0 um | 115.7 um | 5.96 ohm | 7.6 mV | 0.88 mA/um | 2 mA/um |
+| gnd | Metal2 track | 2.0 um | 302.1 um | 15.6 ohm | 13.6 mV | 0.44 mA/um | 2 mA/um |
+| gnd | Via2, 8 cuts | | | 2.50 ohm | 2.2 mV | 0.11 mA/cut | 0.4 mA/cut |
+
+Full load is 16 mA on vin and vout and 1.75 mA on gnd. The paths add up to 11.8 ohm on vin, 12.0 ohm on vout and 24.0 ohm on gnd, with bounds of 57, 63 and 23 mV on the drop. The long Metal2 tracks hold most of it, and about half of the bound remains with the fingers' current spread evenly. That drop is not in the extraction that the benches simulate. `signoff run signoff/core.toml` on the widened drawing ended SIGNOFF PASS (DRC, LVS, extraction, the `sense` bench at three corners and both planted faults), and its worst sense ratio error, 4.62 % at ff_hot, is the same as with the first drawing (`signoff run signoff/core.toml --only spec` on it).
+
+The Metal1 risers and their single Via1 cuts carry about 0.03 mA per source or drain strip of the pass, against 0.36 and 0.4 mA. The conveyor's supply tracks cross to the trunks on 0.3 um Metal4 with single Via3 cuts, and the busiest of them, gnd of the conveyor's NMOS row, carries up to the 0.25 mA above, against 0.6 and 0.4 mA. The check does not measure either of these.
