@@ -7,8 +7,10 @@ PYTHON_EXE ?= python3
 CONFIGS     = $(wildcard signoff/*.toml)
 CORE_GDS    = build/layout/sense_core.gds
 CORE_NET    = build/extracted/sense_core_merged.spice
+FLOW_WORK   = build/flow
+FLOW_GDS    = $(FLOW_WORK)/results/ihp-sg13g2/soft_start/base/6_final.gds
 
-.PHONY: all tools typ corners mc core crossings test clean
+.PHONY: all tools typ corners mc core seq crossings test clean
 
 all: rtl
 
@@ -67,6 +69,22 @@ $(CORE_NET): $(CORE_GDS) layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py build/extracted/sense_core.spice $@
 
 # ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+# The testbench holds the reset test. Each flow run starts afresh in build/flow.
+
+seq: soft_start_tb
+	flow/run_flow.sh
+	$(PYTHON) flow/flow_figures.py $(FLOW_WORK)
+
+$(FLOW_GDS): $(SOFT_START_SV) $(wildcard flow/*)
+	flow/run_flow.sh
+
+# picture for the documents, committed
+doc/soft_start_routed.png: $(FLOW_GDS) layout/draw_png.py
+	$(PYTHON_EXE) layout/draw_png.py $< $@
+
+# ------------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------------
 # A long sweep of every block bench at the crossings of the ranges, run by
@@ -96,7 +114,7 @@ crossings: tools rtl $(CORE_NET)
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: tools rtl soft_start_tb check-measures check-layout $(CORE_NET)
+test: tools rtl soft_start_tb check-measures check-layout check-flow $(CORE_NET)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \

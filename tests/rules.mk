@@ -4,10 +4,13 @@
 
 PYTHON ?= python3
 
-.PHONY: check-measures check-layout
+.PHONY: check-measures check-layout check-flow
 
 check-measures:
 	$(PYTHON) tests/run_measures.py
 
 check-layout:
 	$(PYTHON) tests/test_merge_fingers.py
+
+check-flow:
+	$(PYTHON) tests/test_flow_figures.py
