@@ -176,6 +176,10 @@ At ss, 85 C and 1.6 V the delay from ctrl to the lx edge at 15 mA was 3.78 ns ag
 
 In the rehearsal of 3c8d9c0 the ripple and step runs at ff_hot, both with the 100 ps cap, printed "Error: time reversal (3.00565e-07->3.005636626e-07) in Icarus Shim VPI!" and then ran to the end (205,097 and 179,882 points). ngspice had stepped back 1.4 ps behind a time it had already given the Icarus shim of the sequencer (`d_cosim`), near the clock edge at 300 ns. The efficiency run at ff_hot, whose deck matches the ripple deck up to 2 us, did not show it. `signoff` voids a run on any ngspice error, so the ripple, undershoot and ripple_stretch rows were not measured at ff_hot, although the runs printed 27.9 mV and 25.2 mV. The cause lies in how the analog step's rejection meets the event queue of the co-simulation. It was found at the end of the session and is not mended.
 
+### 1.43 Supply grid of the sequencer's flow
+
+The first floorplan of the stock OpenROAD flow gave the sequencer a core 50 um wide, and the platform's supply grid stopped the flow with PDN-0185 (49.44 um of width is too little for the TopMetal1 straps, which start 13.6 um into the core). The core is now 69.6 by 68.0 um inside a die of 110.4 by 113.4 um, on the site and row grid, and the cells fill 31% of it.
+
 ## 2 Attempts at missed rows
 
 Each table below lists the attempts at a row that was missed, with the run that gave each figure. Whole-circuit figures from scratch runs were taken with `signoff sim signoff/hybrid.toml BENCH --corner C --samples 0`, one thread per run, on the schematic unless the extracted core is named.
