@@ -4,6 +4,8 @@
 # ==============================================================================
 # Every run starts from an empty build/flow. The flow's own output goes to
 # build/flow/flow.log, so that the bench prints only its figures.
+# The flow bench took 70 s of wall time and 77 s of CPU time, on two threads,
+# in `signoff run signoff/hybrid.toml --only spec --items 'flow_*'` on 0917863.
 
 set -euo pipefail
 
