@@ -1,7 +1,7 @@
 # ==============================================================================
 # make_tracks.tcl    Routing tracks on the standard cells' grid
 # ==============================================================================
-# The platform's tracks miss the cells' pins. These follow the 0.48 um site
+# The platform's tracks miss the cells' grid. These follow the 0.48 um site
 # width and the 0.42 um ninth of the row height on every routing layer.
 
 make_tracks Metal1    -x_offset 0.0  -x_pitch 0.48 -y_offset 0.0  -y_pitch 0.42

@@ -22,7 +22,7 @@ set_input_transition 0.6 [all_inputs]
 set_input_delay -clock clk -clock_fall -max 40 [get_ports {rst_n en}]
 set_input_delay -clock clk -clock_fall -min 0  [get_ports {rst_n en}]
 
-# hold_cycles is set on pins and never changes while the supply runs.
+# hold_cycles is a static setting strapped on pins, so its paths are not timed.
 set_false_path -from [get_ports {hold_cycles[*]}]
 
 # output
