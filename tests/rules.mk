@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: check-measures check-layout check-trunks
+.PHONY: check-measures check-layout check-trunks check-flow
 
 check-measures:
 	$(PYTHON) tests/run_measures.py
@@ -16,3 +16,6 @@ check-layout:
 # supply trunks of the drawn core against the kit's current limits
 check-trunks: $(CORE_GDS)
 	$(PYTHON_EXE) layout/trunk_check.py $(CORE_GDS)
+
+check-flow:
+	$(PYTHON) tests/test_flow_figures.py
