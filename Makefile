@@ -10,7 +10,7 @@ CORE_NET    = build/extracted/sense_core_merged.spice
 FLOW_WORK   = build/flow
 FLOW_GDS    = $(FLOW_WORK)/results/ihp-sg13g2/soft_start/base/6_final.gds
 
-.PHONY: all tools typ corners mc core seq crossings test clean
+.PHONY: all tools typ corners mc servo core seq crossings test clean
 
 all: rtl
 
@@ -47,6 +47,13 @@ corners: tools rtl $(CORE_NET)
 mc: tools rtl $(CORE_NET)
 	$(SIGNOFF) sim signoff/hybrid.toml regulation --corner tt --samples 8
 	$(SIGNOFF) sim signoff/hybrid.toml ripple --corner tt --samples 8
+
+# Settling of the standing-current servo after a load step, at every corner
+# and switching load; the switching plateaus of the benches rest on it.
+servo: tools rtl $(CORE_NET)
+	$(SIGNOFF) validate benches/servo.toml
+	$(SIGNOFF) sim benches/servo.toml servo_step --corner tt,ss_cold,ff_hot \
+	    --at iload=0.003,0.01,0.015 --samples 0 --out build/servo -j 4
 
 # ------------------------------------------------------------------------------
 # Drawn core
@@ -96,19 +103,29 @@ CROSS_BENCHES = bias_divider level_shifter_levels power_stage_loads comparator_t
                 conveyor_gain class_ab_gout ota_coupling ota_headroom \
                 inner_loop_pass inner_loop_sink linear_loop
 
+# Every crossing runs even where an earlier one misses a row, so that one
+# pass records them all; the target fails at the end if any crossing did.
+CROSSINGS = "benches/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at temp=85 --out $(CROSS_OUT)/ss_85" \
+            "benches/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at temp=-20 --out $(CROSS_OUT)/ff_m20" \
+            "benches/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.6 --out $(CROSS_OUT)/ff_1v6" \
+            "benches/crossings.toml $(CROSS_BENCHES) --corner ff_wcs --out $(CROSS_OUT)/ff_wcs" \
+            "benches/crossings.toml $(CROSS_BENCHES) --corner ss_bcs --out $(CROSS_OUT)/ss_bcs" \
+            "benches/crossings.toml level_shifter_levels --corner ss_cold --at vdd=2.0 --out $(CROSS_OUT)/ls_ss_2v0" \
+            "signoff/core.toml sense --corner ss_cold --at temp=85 --out $(CROSS_OUT)/sense_ss_85" \
+            "signoff/core.toml sense --corner ff_hot --at temp=-20 --out $(CROSS_OUT)/sense_ff_m20" \
+            "signoff/core.toml sense --corner ff_hot --at vdd=1.6 --out $(CROSS_OUT)/sense_ff_1v6" \
+            "benches/crossings_core.toml sense --corner ff_wcs,ss_bcs --out $(CROSS_OUT)/sense_passives"
+
 crossings: tools rtl $(CORE_NET)
 	$(SIGNOFF) validate benches/crossings.toml
 	$(SIGNOFF) validate benches/crossings_core.toml
-	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out $(CROSS_OUT)/ss_85 -j 2
-	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at temp=-20 --samples 0 --out $(CROSS_OUT)/ff_m20 -j 2
-	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ff_hot --at vdd=1.6 --samples 0 --out $(CROSS_OUT)/ff_1v6 -j 2
-	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ff_wcs --samples 0 --out $(CROSS_OUT)/ff_wcs -j 2
-	$(SIGNOFF) sim benches/crossings.toml $(CROSS_BENCHES) --corner ss_bcs --samples 0 --out $(CROSS_OUT)/ss_bcs -j 2
-	$(SIGNOFF) sim benches/crossings.toml level_shifter_levels --corner ss_cold --at vdd=2.0 --samples 0 --out $(CROSS_OUT)/ls_ss_2v0 -j 2
-	$(SIGNOFF) sim signoff/core.toml sense --corner ss_cold --at temp=85 --samples 0 --out $(CROSS_OUT)/sense_ss_85 -j 2
-	$(SIGNOFF) sim signoff/core.toml sense --corner ff_hot --at temp=-20 --samples 0 --out $(CROSS_OUT)/sense_ff_m20 -j 2
-	$(SIGNOFF) sim signoff/core.toml sense --corner ff_hot --at vdd=1.6 --samples 0 --out $(CROSS_OUT)/sense_ff_1v6 -j 2
-	$(SIGNOFF) sim benches/crossings_core.toml sense --corner ff_wcs,ss_bcs --samples 0 --out $(CROSS_OUT)/sense_passives -j 2
+	@missed=0; \
+	for crossing in $(CROSSINGS); do \
+	    echo "$(SIGNOFF) sim $$crossing --samples 0 -j 2"; \
+	    $(SIGNOFF) sim $$crossing --samples 0 -j 2 || missed=$$((missed + 1)); \
+	done; \
+	echo "crossings: $$missed of 10 runs missed a row or failed"; \
+	test $$missed -eq 0
 
 # ------------------------------------------------------------------------------
 # Sign-off

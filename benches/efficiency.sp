@@ -8,11 +8,12 @@ efficiency: power efficiency and inductor share at 15 mA
 .param hold=0
 Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/sequencer.sp
 
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 15m)
 
-* step capped below the regeneration time of the comparator's pair (design notes 1.39)
-.tran 5n 8.5u 0 100p uic
+* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
+.tran 5n 8.5u 0 0.3n uic
 .save v(vout) v(vsup) v(vlogic) i(Vsup) i(Vlog) i(Lout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/efficiency.sp

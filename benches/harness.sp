@@ -2,7 +2,8 @@
 * harness.sp    Shared whole-circuit test fixture
 * ==============================================================================
 * The deck supplies vsup (Vsup) and the load setting (Vset, amperes as volts),
-* and sets .param hold before this file is included.
+* and drives release from the sequencer (sequencer.sp, after .param hold) or
+* from a source (release_source.sp).
 
 .include $ROOT/ip/bias.sp
 .include $ROOT/ip/ota.sp
@@ -29,12 +30,11 @@ Rref   vref_src vref    1k
 Biref  iref     0       I = 5u*(1 + tanh((v(iref) - 0.1)/0.03))/2
 Rrefi  iref     0       10meg
 
-* clock and sequencer
+* clock and sequencer inputs
 Vclk   clk_src  0       PULSE(0 {vlogic} 0 1n 1n 49n 100n)
 Rclk   clk_src  clk     100
 Vrst   rst_n    0       PWL(0 0  50n 0  51n {vlogic})
 Ven    en       0       {vlogic}
-.include $ROOT/benches/sequencer.sp
 
 * macro, with the divider sensed at the load
 * The loop bench gives Vkelvin an AC amplitude to inject in series with the

@@ -9,6 +9,7 @@ loop: regulation loop gain, switch in hold
 .param hold=255
 Vsup   vsup     0       dc {vdd} PWL(0 0 1u {vdd})
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/sequencer.sp
 
 Vset   load_set 0       {iload}
 

@@ -9,6 +9,7 @@ quiescent: input current at no load
 .param hold=0
 Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/sequencer.sp
 
 Vset   load_set 0       0
 

@@ -4,14 +4,14 @@ ripple: steady output ripple at 10 mA
 * ==============================================================================
 * CPU time at tt: 963 s (signoff run in the rehearsal of 3c8d9c0, one thread, 8-core machine)
 
-.param hold=0
 Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/release_source.sp
 
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 10m)
 
-* step capped below the regeneration time of the comparator's pair (design notes 1.39)
-.tran 5n 8.5u 0 100p uic
+* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
+.tran 5n 8.5u 0 0.3n uic
 .save v(vout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/ripple.sp

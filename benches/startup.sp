@@ -9,12 +9,13 @@ startup: power-up with enable high and 80 ohm load
 .param hold=32
 Vsup   vsup     0       PWL(0 0 1u {vdd})
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/sequencer.sp
 
 Rload  vout     0       80
 Vset   load_set 0       0
 
-* step capped below the regeneration time of the comparator's pair (design notes 1.39)
-.tran 5n 20u 0 100p uic
+* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
+.tran 5n 14u 0 0.3n uic
 .save v(vout) v(vin) v(release) v(lx) v(xdut.xpwr.pg)
 
 .include $ROOT/benches/measure/startup.sp

@@ -7,14 +7,14 @@ step: undershoot for a 1 to 15 mA load step
 * first. Starting at 1 mA would put the comparator inside its hysteresis band
 * at the operating point.
 
-.param hold=0
 Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/harness.sp
+.include $ROOT/benches/release_source.sp
 
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 1m  7u 1m  8u 15m)
 
-* step capped below the regeneration time of the comparator's pair (design notes 1.39)
-.tran 5n 11u 0 100p uic
+* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
+.tran 5n 11u 0 0.3n uic
 .save v(vout)
 
 .include $ROOT/benches/measure/step.sp

@@ -151,3 +151,43 @@ The first cut measured 248 to 349 mV of ripple and 143 to 178 mV of undershoot, 
      - medium
      - The input pair is wider and runs at 40 uA per side, and the folding sinks are strong-inversion L = 1 um devices fed from a filtered replica; the folding cascodes are matched (design notes 1.40); the ``linear_offset`` bench gives 6.95 mV sigma over 8 samples at tt in the rehearsal of commit 3c8d9c0.
      - project row ``output_offset_sigma`` (``linear_offset``, 8 samples, sigma); ``vout_mean_mismatch``
+
+4 Third round: the simulation budget after the new output stage
+===============================================================
+
+After the new output stage and the drawn core, CI took 86 to 112 minutes on 8 cores, and the model, its fault and the flow were still to come. The plan's simulation budget was revised and read again. The table below keeps each finding with its failing case, severity, fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - After the retiming the whole-circuit runs hold about 240 us of switching. At 20,000 time points a microsecond and 3.5 ms a point that is about 16,800 CPU seconds, and about 19,000 with the block benches, against 12,000 for the whole of CI.
+     - high
+     - The configuration keeps ngspice's default ``chgtol`` and ``trtol`` and the switching decks cap their step at 0.3 ns, and the steady-state benches drive ``release`` from a source (design notes 1.44). Where the budget is still missed, the README gives the arithmetic per bench.
+     - total CPU of ``.ci/run`` and the README's per-bench table; ``ripple.points_per_us`` at every corner
+   * - 20
+     - The model bench adds a 10 mA transistor run and a characterisation at each corner, and its circuit fault reruns a row at every corner, about 4,000 to 5,000 CPU seconds that the budget did not hold.
+     - high
+     - The transistor rows and the core are budgeted at 8,000 of the 12,000 CPU seconds.
+     - total CPU of ``.ci/run`` once the model and flow are in
+   * - 21
+     - At ss_cold's 4.69 MHz the sixth ``ctrl`` edge after a 1 us window's start comes 1.07 to 1.28 us in, so the ripple and efficiency measures would fail depending on phase, and a peak-to-peak over 4.7 cycles under-samples the row at most risk.
+     - high
+     - Windows of 1 us are used for means only. The ripple window is 2 us, and the switching frequency and efficiency are taken over eight whole periods from the window's start.
+     - ``ripple`` and ``efficiency`` at ss_cold
+   * - 22
+     - Idle time costs little, and the servo settles more slowly as the load falls, so a shorter or later no-load window would read a decaying ring lower and close ``noload_settle`` with no design change.
+     - medium
+     - Only switching plateaus are shortened, to 3.5 us of settling and their window, from the ``servo_step`` bench run per load and corner (``make servo``, settling 1.54 to 3.06 us, design notes 1.45). The no-load plateau, its pulse and windows, the quiescent window and the AC settles keep their times.
+     - ``make servo``; ``quiescent``; ``noload_settle`` on the unchanged window of ``regulation``
+   * - 23
+     - ``release`` rises at about 3.5 us and the output last enters the band at 2.3 to 4.1 us, so a start-up bench that ends a few microseconds after that entry stops about 3.5 us after release, and with ``release`` from a source elsewhere no run would show the whole circuit with its sequencer carrying the load.
+     - medium
+     - The start-up bench runs to 14 us, 10.5 us after ``release`` rises, and the efficiency bench keeps the d_cosim sequencer at every corner.
+     - ``startup`` and ``efficiency`` at every corner

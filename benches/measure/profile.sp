@@ -5,13 +5,13 @@
 .control
 run
 
-* plateau means, last 4 us of each
+* plateau means, last 4 us of each idle plateau and last 1 us of each switching one
 meas tran vmean_0p3 avg v(vout) from=4u  to=8u
 meas tran vmean_1   avg v(vout) from=12u to=16u
-meas tran vmean_3   avg v(vout) from=20u to=24u
-meas tran vmean_10  avg v(vout) from=28u to=32u
-meas tran vmean_15  avg v(vout) from=36u to=40u
-meas tran il_15     avg i(Lout) from=36u to=40u
+meas tran vmean_3   avg v(vout) from=20.5u to=21.5u
+meas tran vmean_10  avg v(vout) from=26u   to=27u
+meas tran vmean_15  avg v(vout) from=31.5u to=32.5u
+meas tran il_15     avg i(Lout) from=31.5u to=32.5u
 
 * worst plateau
 let error = abs(vmean_0p3 - 1.2)
@@ -30,5 +30,5 @@ end
 let error_mv = 1000*error
 let share_15_pct = 100*il_15/15m
 print error_mv share_15_pct
-rusage time
+rusage all
 .endc

@@ -7,8 +7,8 @@ run
 
 * plateau means
 meas tran vmean_0  avg v(vout) from=6u  to=9u
-meas tran vmean_3  avg v(vout) from=13u to=16u
-meas tran vmean_15 avg v(vout) from=20u to=23u
+meas tran vmean_3  avg v(vout) from=13.5u to=14.5u
+meas tran vmean_15 avg v(vout) from=19u   to=20u
 
 * no-load decay
 meas tran vmax_0   max v(vout) from=7u  to=9u
@@ -24,5 +24,5 @@ end
 let error_mv   = 1000*error
 let noload_pp_mv = 1000*(vmax_0 - vmin_0)
 print error_mv noload_pp_mv
-rusage time
+rusage all
 .endc

@@ -5,16 +5,21 @@
 .control
 run
 
-* ripple over 2 us, 3 us after the load step
-meas tran vmax max v(vout) from=6u to=8u
-meas tran vmin min v(vout) from=6u to=8u
+* ripple over 2 us, 3.5 us after the load edge
+meas tran vmax max v(vout) from=6.5u to=8.5u
+meas tran vmin min v(vout) from=6.5u to=8.5u
 
-* four switching periods
-meas tran t_first when v(xdut.ctrl)=0.9 rise=2 from=6u
-meas tran t_last  when v(xdut.ctrl)=0.9 rise=6 from=6u
+* eight switching periods
+meas tran t_first when v(xdut.ctrl)=0.9 rise=1 from=6.5u
+meas tran t_last  when v(xdut.ctrl)=0.9 rise=9 from=6.5u
 
 let vpp_mv  = 1000*(vmax - vmin)
-let fsw_mhz = 4/(t_last - t_first)/1e6
+let fsw_mhz = 8/(t_last - t_first)/1e6
 print vpp_mv fsw_mhz
-rusage time
+
+* simulator cost, accepted time points per microsecond of the window
+let in_window     = (time ge 6.5u) and (time le 8.5u)
+let points_per_us = mean(in_window)*length(time)/2
+print points_per_us
+rusage all
 .endc

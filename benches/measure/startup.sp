@@ -31,5 +31,5 @@ meas tran t_switch when v(lx)=0.9 rise=3 from=$&t_release
 let switch_start_us = 1e6*(t_switch - t_release)
 print hold_gate_drop_v
 print switch_start_us
-rusage time
+rusage all
 .endc

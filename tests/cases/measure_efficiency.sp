@@ -32,7 +32,7 @@ Lout   lx       0       22u
 Ilx    0        lx      PWL(0 5m  5u 5m  5.1u 10.5m)
 Ilrip  0        lx      PULSE(-2m 2m 0.1u 0.4995u 0.4995u 1n 1u)
 
-.tran 1n 12u
+.tran 1n 16u
 .save v(vout) v(vsup) v(vlogic) i(Vsup) i(Vlog) i(Lout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/efficiency.sp

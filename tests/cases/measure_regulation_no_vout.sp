@@ -6,11 +6,11 @@ measure_regulation_no_vout: output node named vo instead of vout
 
 Vout   vo       0       PWL(0 1.15  5.5u 1.15  5.9u 1.194  6u 1.194  6.25u 1.198
 +                           6.5u 1.194  6.75u 1.19  7u 1.194  7.5u 1.19475
-+                           8u 1.194  8.5u 1.19325  9u 1.194  9.5u 1.15  12.5u 1.15
-+                           12.9u 1.203  16u 1.203  16.5u 1.15  19.5u 1.15  19.9u 1.196
-+                           23u 1.196)
++                           8u 1.194  8.5u 1.19325  9u 1.194  9.5u 1.15  13u 1.15
++                           13.4u 1.203  14.5u 1.203  15u 1.15  18.5u 1.15  18.9u 1.196
++                           20u 1.196)
 
-.tran 10n 23u
+.tran 10n 20u
 .save v(vo)
 
 .include $ROOT/benches/measure/regulation.sp

@@ -9,11 +9,11 @@ measure_regulation_worst_last: worst plateau last, 7 mV low at 15 mA
 
 Vout   vout     0       PWL(0 1.15  5.5u 1.15  5.9u 1.1985  6u 1.1985  6.25u 1.2025
 +                           6.5u 1.1985  6.75u 1.1945  7u 1.1985  7.5u 1.1989
-+                           8u 1.1985  8.5u 1.1981  9u 1.1985  9.5u 1.15  12.5u 1.15
-+                           12.9u 1.204  16u 1.204  16.5u 1.15  19.5u 1.15  19.9u 1.193
-+                           23u 1.193)
++                           8u 1.1985  8.5u 1.1981  9u 1.1985  9.5u 1.15  13u 1.15
++                           13.4u 1.204  14.5u 1.204  15u 1.15  18.5u 1.15  18.9u 1.193
++                           20u 1.193)
 
-.tran 10n 23u
+.tran 10n 20u
 .save v(vout)
 
 .include $ROOT/benches/measure/regulation.sp

@@ -9,11 +9,11 @@ measure_regulation_worst_middle: worst plateau in the middle, 5.5 mV low at 3 mA
 
 Vout   vout     0       PWL(0 1.15  5.5u 1.15  5.9u 1.2025  6u 1.2025  6.25u 1.2065
 +                           6.5u 1.2025  6.75u 1.1985  7u 1.2025  7.5u 1.203
-+                           8u 1.2025  8.5u 1.202  9u 1.2025  9.5u 1.15  12.5u 1.15
-+                           12.9u 1.1945  16u 1.1945  16.5u 1.15  19.5u 1.15  19.9u 1.2035
-+                           23u 1.2035)
++                           8u 1.2025  8.5u 1.202  9u 1.2025  9.5u 1.15  13u 1.15
++                           13.4u 1.1945  14.5u 1.1945  15u 1.15  18.5u 1.15  18.9u 1.2035
++                           20u 1.2035)
 
-.tran 10n 23u
+.tran 10n 20u
 .save v(vout)
 
 .include $ROOT/benches/measure/regulation.sp

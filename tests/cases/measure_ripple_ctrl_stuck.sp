@@ -14,7 +14,7 @@ XDUT   0        ripple_stub
 Vbase  vbase    0       PWL(0 1.2  2u 1.2  2.5u 1.3  3u 1.2  4u 1.1  5u 1.2)
 Vrip   vout     vbase   PULSE(-20m 20m 6u 0.3995u 0.3995u 1n 0.8u)
 
-.tran 1n 12u
+.tran 1n 15u
 .save v(vout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/ripple.sp

@@ -180,6 +180,33 @@ In the rehearsal of 3c8d9c0 the ripple and step runs at ff_hot, both with the 10
 
 The first floorplan of the stock OpenROAD flow gave the sequencer a core 50 um wide, and the platform's supply grid stopped the flow with PDN-0185 (49.44 um of width is too little for the TopMetal1 straps, which start 13.6 um into the core). The core is now 69.6 by 68.0 um inside a die of 110.4 by 113.4 um, on the site and row grid, and the cells fill 31% of it.
 
+### 1.44 Step control at ngspice's default tolerances
+
+The whole-circuit runs with `chgtol=1e-16` and the d_cosim sequencer's forced `trtol=1` took about 20,000 accepted time points per simulated microsecond while switching. A copy of the ripple bench with those options on the present circuit (`signoff sim` of a scratch configuration, 8.5 us) gave 19,877 points per microsecond in the ripple window at tt (125,273 points, 635 s), 14,291 at ss_cold (85,830 points, 413 s) and 22,588 at ff_hot (146,244 points, 833 s), with 18.19, 14.02 and 27.92 mV of ripple.
+
+The configuration now keeps ngspice's default `chgtol` and `trtol` and every switching deck caps its step instead. The steady-state benches (regulation, ripple, step, profile) drive `release` from a source (`benches/release_source.sp`) timed as the sequencer with a hold of zero, so no XSPICE device forces `trtol=1`. The start-up and efficiency benches keep the sequencer, so the whole circuit with its logic carries the load at every corner, and the loop, supply-rejection and quiescent benches keep it to hold the switch in its reset state. The attempts, each a scratch run of one bench at one corner:
+
+| Attempt | Setting | Result |
+|---|---|---|
+| 1 | 0.5 ns cap | ripple at tt, ss_cold and ff_hot complete: 18.12, 13.99 and 27.80 mV at 7.06, 4.94 and 8.45 MHz, 41,984, 34,013 and 46,549 points, 212, 170 and 241 s; efficiency at ss_cold with the sequencer 75.41 %, share 90.6 %, 65,644 points; undershoot at ss_cold 9.45 mV; the servo step at tt from 0.3 to 3 mA stops with "timestep too small" at 10.98 us |
+| 2 | 0.3 ns cap | the servo step at tt to 3 mA completes, 89,745 points, 468 s for 14 us |
+| 3 | 0.2 ns cap | the same case completes, 109,595 points, 518 s |
+| 4 | 0.5 ns cap with `chgtol=1e-15` | the same case completes, 103,151 points, 543 s |
+
+A 0.5 ns step gives the comparator's decision nodes (about 9 fF) a companion conductance of 28 uS against up to 129 uS of negative conductance at the fold (1.39), so a step that lands on a flip can still throw Newton's iterate out, as attempt 1 shows at 3 mA, where the switch runs in bursts near the comparator's thresholds. The 0.3 ns cap is the cheapest setting that ran every case tried, so every switching deck carries it. The quiescent bench, which never switches, keeps ngspice's own step. The block benches complete at every corner with the default `chgtol` and give the same figures as before (`signoff sim` of every block bench at the three corners).
+
+### 1.45 Bench timing from the servo's settling
+
+The switching plateaus of the whole-circuit benches were 5.5 to 7 us long. The `servo_step` bench (`make servo`) steps the load from 0.3 mA to 3, 10 or 15 mA with a 1 us edge at 3 us, as the ripple and efficiency benches do, and reads the standing-current servo's node y through a 200 ns average. Its settling time runs from the end of the edge to the last time y lies outside 5% of its step, which is three time constants of a first-order servo. The table gives the settling time in microseconds from `make servo` (0.3 ns cap).
+
+| Corner | 3 mA | 10 mA | 15 mA |
+|---|---|---|---|
+| tt | 1.54 | 2.26 | 2.23 |
+| ss_cold | 2.06 | 2.05 | 2.01 |
+| ff_hot | 3.06 | 3.00 | 2.93 |
+
+Every switching plateau therefore gives the servo 3.5 us after its edge before the window opens. Mean windows are 1 us, and the ripple, switching-frequency and efficiency windows start 3.5 us after the edge and span 2 us, with the frequency and efficiency taken over eight whole periods (1.62 us at the slowest corner, 4.94 MHz). The regulation bench ends at 20 us instead of 23 us, the profile at 32.5 us instead of 40 us, and the ripple and efficiency benches keep their 8.5 us. The no-load plateau with its 0.2 mA pulse and windows, the idle plateaus of the profile and step benches, the quiescent bench and the AC settles keep their times. The start-up bench ends at 14 us, 10.5 us after `release` rises.
+
 ## 2 Attempts at missed rows
 
 Each table below lists the attempts at a row that was missed, with the run that gave each figure. Whole-circuit figures from scratch runs were taken with `signoff sim signoff/hybrid.toml BENCH --corner C --samples 0`, one thread per run, on the schematic unless the extracted core is named.
