@@ -13,8 +13,8 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 Vset   load_set 0       PWL(0 0.3m  8u 0.3m  9u 1m  16u 1m  17u 3m  21.5u 3m
 +                           22.5u 10m  27u 10m  28u 15m  32.5u 15m)
 
-* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
-.tran 5n 32.5u 0 0.3n uic
+* step capped at 0.5 ns, which the comparator's decision nodes need (design notes 1.44)
+.tran 5n 32.5u 0 0.5n uic
 .save v(vout) v(lx) i(Lout) i(Vsup) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/profile.sp

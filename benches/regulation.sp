@@ -14,8 +14,8 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 Vset   load_set 0       PWL(0 0  3u 0  3.1u 0.2m  3.9u 0.2m  4u 0  9u 0
 +                           10u 3m  14.5u 3m  15.5u 15m  20u 15m)
 
-* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
-.tran 5n 20u 0 0.3n uic
+* step capped at 0.5 ns, which the comparator's decision nodes need (design notes 1.44)
+.tran 5n 20u 0 0.5n uic
 .save v(vout)
 
 .include $ROOT/benches/measure/regulation.sp

@@ -10,8 +10,8 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 10m)
 
-* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
-.tran 5n 8.5u 0 0.3n uic
+* step capped at 0.5 ns, which the comparator's decision nodes need (design notes 1.44)
+.tran 5n 9u 0 0.5n uic
 .save v(vout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/ripple.sp

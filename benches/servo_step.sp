@@ -18,8 +18,8 @@ Ey     y_copy   0       xdut.xota.y 0 1
 Ry     y_copy   y_avg   200k
 Cy     y_avg    0       1p
 
-* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
-.tran 5n 14u 0 0.3n uic
+* step capped at 0.5 ns, which the comparator's decision nodes need (design notes 1.44)
+.tran 5n 14u 0 0.5n uic
 .save v(y_avg) v(vout)
 
 .include $ROOT/benches/measure/servo_step.sp

@@ -14,8 +14,8 @@ Vsup   vsup     0       PWL(0 0 1u {vdd})
 Rload  vout     0       80
 Vset   load_set 0       0
 
-* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
-.tran 5n 14u 0 0.3n uic
+* step capped at 0.5 ns, which the comparator's decision nodes need (design notes 1.44)
+.tran 5n 14u 0 0.5n uic
 .save v(vout) v(vin) v(release) v(lx) v(xdut.xpwr.pg)
 
 .include $ROOT/benches/measure/startup.sp

@@ -13,8 +13,8 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 1m  7u 1m  8u 15m)
 
-* step capped at 0.3 ns, so Newton follows the comparator's and latch's flips (design notes 1.44)
-.tran 5n 11u 0 0.3n uic
+* step capped at 0.5 ns, which the comparator's decision nodes need (design notes 1.44)
+.tran 5n 11u 0 0.5n uic
 .save v(vout)
 
 .include $ROOT/benches/measure/step.sp

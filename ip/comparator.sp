@@ -33,15 +33,20 @@ XMP5  sense    in_n     vin      vin  sg13_hv_pmos w=2u   l=0.5u   $ matched to 
 * Decision pair
 * ------------------------------------------------------------------------------
 
-* The decision nodes carry device capacitance only, about 9 fF, against up to
-* 130 uS of negative conductance near either trip. A simulator step longer
-* than about 100 ps meets an almost singular Newton matrix at a flip, so the
-* whole-circuit decks cap their step at 100 ps. Capacitors large enough for
-* the usual 5 ns step would cost several nanoseconds of delay.
+* Each decision node carries 40 fF on top of its 9 fF of device capacitance,
+* against up to 130 uS of negative conductance near either trip. Device
+* capacitance alone left ngspice's Newton matrix almost singular at a flip
+* for any step above 100 ps, and whole-circuit runs stopped there. With 49 fF
+* a 0.5 ns step stays regular (1.5 C/h = 147 uS), at a cost of about 1.5 ns
+* of delay.
 
 * diodes
 XMN1  ref      ref      gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta, small for speed
 XMN2  sense    sense    gnd      gnd  sg13_hv_nmos w=0.5u l=0.45u  $ unit beta
+
+* decision-node capacitors
+XCDR  ref      gnd      cap_cmim w=5.16u l=5.16u                     $ 40 fF
+XCDS  sense    gnd      cap_cmim w=5.16u l=5.16u                     $ 40 fF
 
 * cross-coupled pair
 * The low node of the pair sits near a threshold, so the cross device on it is

@@ -184,16 +184,19 @@ The first floorplan of the stock OpenROAD flow gave the sequencer a core 50 um w
 
 The whole-circuit runs with `chgtol=1e-16` and the d_cosim sequencer's forced `trtol=1` took about 20,000 accepted time points per simulated microsecond while switching. A copy of the ripple bench with those options on the present circuit (`signoff sim` of a scratch configuration, 8.5 us) gave 19,877 points per microsecond in the ripple window at tt (125,273 points, 635 s), 14,291 at ss_cold (85,830 points, 413 s) and 22,588 at ff_hot (146,244 points, 833 s), with 18.19, 14.02 and 27.92 mV of ripple.
 
-The configuration now keeps ngspice's default `chgtol` and `trtol` and every switching deck caps its step instead. The steady-state benches (regulation, ripple, step, profile) drive `release` from a source (`benches/release_source.sp`) timed as the sequencer with a hold of zero, so no XSPICE device forces `trtol=1`. The start-up and efficiency benches keep the sequencer, so the whole circuit with its logic carries the load at every corner, and the loop, supply-rejection and quiescent benches keep it to hold the switch in its reset state. The attempts, each a scratch run of one bench at one corner:
+The configuration now keeps ngspice's default `chgtol` and `trtol`, every switching deck caps its step at 0.5 ns, and the comparator's decision nodes carry 40 fF each. The steady-state benches (regulation, ripple, step, profile) drive `release` from a source (`benches/release_source.sp`) timed as the sequencer with a hold of zero, so no XSPICE device forces `trtol=1`. The start-up and efficiency benches keep the sequencer, so the whole circuit with its logic carries the load at every corner, and the loop, supply-rejection and quiescent benches keep it to hold the switch in its reset state. The attempts, each a run of one bench at one corner:
 
 | Attempt | Setting | Result |
 |---|---|---|
-| 1 | 0.5 ns cap | ripple at tt, ss_cold and ff_hot complete: 18.12, 13.99 and 27.80 mV at 7.06, 4.94 and 8.45 MHz, 41,984, 34,013 and 46,549 points, 212, 170 and 241 s; efficiency at ss_cold with the sequencer 75.41 %, share 90.6 %, 65,644 points; undershoot at ss_cold 9.45 mV; the servo step at tt from 0.3 to 3 mA stops with "timestep too small" at 10.98 us |
-| 2 | 0.3 ns cap | the servo step at tt to 3 mA completes, 89,745 points, 468 s for 14 us |
-| 3 | 0.2 ns cap | the same case completes, 109,595 points, 518 s |
-| 4 | 0.5 ns cap with `chgtol=1e-15` | the same case completes, 103,151 points, 543 s |
+| 1 | 0.5 ns cap | ripple at tt, ss_cold and ff_hot complete (scratch runs): 18.12, 13.99 and 27.80 mV at 7.06, 4.94 and 8.45 MHz, 41,984, 34,013 and 46,549 points, 212, 170 and 241 s; efficiency at ss_cold with the sequencer 75.41 %, share 90.6 %, 65,644 points; undershoot at ss_cold 9.45 mV; the servo step at tt from 0.3 to 3 mA stops with "timestep too small" at 10.98 us |
+| 2 | 0.3 ns cap | the servo step at tt to 3 mA completes, 89,745 points, 468 s for 14 us; in the rehearsal of commit 979e8f2 the ripple run at ss_cold stops at 5.89 us |
+| 3 | 0.2 ns cap | the servo step at tt to 3 mA completes (109,595 points, 518 s), and so does the ripple deck of attempt 2 at ss_cold: 13.96 mV at 4.92 MHz, 7,326 points a microsecond in the window, 239 s |
+| 4 | 0.5 ns cap with `chgtol=1e-15` | the servo step at tt to 3 mA completes, 103,151 points, 543 s |
+| 5 | 0.3 ns cap, 20 fF on each decision node | the ripple deck of attempt 2 at ss_cold completes: 15.03 mV at 4.43 MHz, 5,700 points a microsecond, 197 s |
+| 6 | 0.3 ns cap, 40 fF on each decision node | the same deck completes: 15.7 mV, 5,443 points a microsecond, 191 s |
+| 7 | 0.5 ns cap, 40 fF on each decision node | the same deck completes: 15.7 mV, 4,277 points a microsecond, 158 s |
 
-A 0.5 ns step gives the comparator's decision nodes (about 9 fF) a companion conductance of 28 uS against up to 129 uS of negative conductance at the fold (1.39), so a step that lands on a flip can still throw Newton's iterate out, as attempt 1 shows at 3 mA, where the switch runs in bursts near the comparator's thresholds. The 0.3 ns cap is the cheapest setting that ran every case tried, so every switching deck carries it. The quiescent bench, which never switches, keeps ngspice's own step. The block benches complete at every corner with the default `chgtol` and give the same figures as before (`signoff sim` of every block bench at the three corners).
+A step of h gives a node of capacitance C a companion conductance of 1.5 C/h under gear's second order. Newton's matrix stays regular through a flip of the decision pair only while that exceeds the pair's negative conductance, up to 129 uS (1.39). With device capacitance alone (about 9 fF) that needs h below 0.1 ns, so every cap from 0.2 to 0.5 ns passes or fails a case by its step history (attempts 1 to 4). With 40 fF more on each node, 0.5 ns gives 147 uS, so the pair's flips are regular by construction. The capacitors are kit MIM devices in the comparator's schematic (`cap_cmim`, 5.16 um square). They add about 1.5 ns to each decision, which lowers the switching frequency at ss_cold from 4.92 to about 4.3 MHz and raises the ripple there from 14.0 to 15.7 mV (attempts 3 and 7); the comparator delay row stays listed (2.2). The quiescent bench, which never switches, keeps ngspice's own step. The block benches complete at every corner with the default `chgtol` (`signoff sim` of every block bench at the three corners).
 
 ### 1.45 Bench timing from the servo's settling
 
@@ -235,7 +238,7 @@ The project row `comparator_delay` holds the comparator's delay on a 0.3 uA/ns r
 | 2 | Decision-node capacitors removed with chgtol set below their charge (1.30), cross halves widened to pull the trips to 10 and 2.5 uA (1.31) | 4.85 / 4.81; 3.95 / 5.80; 4.95 / 4.33 ns |
 | 3 | Variants of attempt 2: 1:4 mirrors, wider and narrower input devices, standing currents on the inputs, 1:1 mirrors, a higher clamp | 1:4 mirrors 4.64 ns falling at tt and 5.73 at ss_cold; the others were slower or moved the trips (standing currents 5 to 8 ns, 1:1 mirrors 6.5 ns rising, a higher clamp 0.3 to 0.9 ns faster falling with the falling trip at 3.0 uA) |
 
-Attempt 2 is committed. Its delay is the pair's slow approach to its trip on a 0.3 uA/ns ramp plus about 1.3 ns in the output buffer; the in_n node at low current is also slow, since removing the bench's 30 fF in_n wire load cut the falling delay at ss_cold from 5.71 to 4.55 ns. The row stays pending with these figures. The ripple row, which the delay budget serves, is met with the present delay.
+Attempt 2 was committed. Its delay is the pair's slow approach to its trip on a 0.3 uA/ns ramp plus about 1.3 ns in the output buffer; the in_n node at low current is also slow, since removing the bench's 30 fF in_n wire load cut the falling delay at ss_cold from 5.71 to 4.55 ns. The 40 fF on each decision node of 1.44 then slowed the pair's approach to its trip in proportion, to 10.54 / 9.02 ns at tt, 10.36 / 10.14 ns at ss_cold and 10.03 / 8.53 ns at ff_hot (`signoff sim signoff/hybrid.toml comparator_trip` on the capacitors' commit), with the trips unchanged. The row stays pending with these figures. The ripple row, which the delay budget serves, is met with the present delay.
 
 ### 2.3 Standing current at the switching point
 
