@@ -10,11 +10,12 @@ CORE_NET    = build/extracted/sense_core_merged.spice
 FLOW_WORK   = build/flow
 FLOW_GDS    = $(FLOW_WORK)/results/ihp-sg13g2/soft_start/base/6_final.gds
 
-.PHONY: all tools typ corners mc servo core seq crossings test clean
+.PHONY: all tools typ corners mc servo core seq model crossings test clean
 
 all: rtl
 
 include rtl/rules.mk
+include model/rules.mk
 include tests/rules.mk
 
 # ------------------------------------------------------------------------------
@@ -78,9 +79,9 @@ $(CORE_NET): $(CORE_GDS) layout/merge_fingers.py
 # ------------------------------------------------------------------------------
 # Sequencer
 # ------------------------------------------------------------------------------
-# The testbench holds the reset test. Each flow run starts afresh in build/flow.
+# The testbenches hold the reset test. Each flow run starts afresh in build/flow.
 
-seq: soft_start_tb
+seq: soft_start_tb soft_start_model_tb
 	flow/run_flow.sh
 	$(PYTHON) flow/flow_figures.py $(FLOW_WORK)
 
@@ -90,6 +91,16 @@ $(FLOW_GDS): $(SOFT_START_SV) $(wildcard flow/*)
 # picture for the documents, committed
 doc/soft_start_routed.png: $(FLOW_GDS) layout/draw_png.py
 	$(PYTHON_EXE) layout/draw_png.py $< $@
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# Efficiency against load at the three corner inputs and a seeded 1 ms load
+# sequence at each, into build/model. The model runs on its own defaults
+# until characterised parameters are passed to it.
+
+model: model-images
+	$(PYTHON) model/sweep.py $(MODEL_BUILD)
 
 # ------------------------------------------------------------------------------
 # Crossings
@@ -131,7 +142,7 @@ crossings: tools rtl $(CORE_NET)
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: tools rtl soft_start_tb check-measures check-layout check-trunks check-flow $(CORE_NET)
+test: tools rtl soft_start_tb check-measures check-model-measures check-layout check-trunks check-flow $(CORE_NET)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \
