@@ -30,7 +30,9 @@ module hybrid_loop (
     // -------------------------------------------------------------------------
     // Parameters
     // -------------------------------------------------------------------------
-    // Each one can be replaced at run time by +name=value.
+    // Each one can be replaced at run time by +name=value. iq_ua is the
+    // measured quiescent current, which already holds the no-load standing
+    // current that the model adds again, so light loads read a little low.
 
     real vin          = 1.8;     // V      input
     real vref         = 1.2;     // V      output set point
@@ -166,7 +168,6 @@ module hybrid_loop (
 
     real t;
     real error_f, amp_state, mean_linear, standing, i_pass;
-    real rise_decision;
     bit  decision;
     bit  damp_on;
     bit  n_wait;
@@ -280,8 +281,10 @@ module hybrid_loop (
         return due;
     endfunction
 
-    // The fine step holds while the switch node is free or an event is
-    // pending within a coarse step, so edges land on their own times.
+    // The fine step holds while the switch node is free or N awaits its
+    // turn-on, and every step is cut to land on the next event. 0.1 ns
+    // resolves the 0.6 ns dead time and the lx slew; a 1 ns coarse step
+    // between events moves fsw at 10 mA by about 1%.
     function real choose_step();
         real dt, due;
         bit  node_free;
