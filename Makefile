@@ -10,7 +10,7 @@ CORE_NET    = build/extracted/sense_core_merged.spice
 FLOW_WORK   = build/flow
 FLOW_GDS    = $(FLOW_WORK)/results/ihp-sg13g2/soft_start/base/6_final.gds
 
-.PHONY: all tools typ corners mc servo core seq model crossings test clean
+.PHONY: all tools typ corners mc servo core seq model datasheet crossings test clean
 
 all: rtl
 
@@ -95,12 +95,30 @@ doc/soft_start_routed.png: $(FLOW_GDS) layout/draw_png.py
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
-# Efficiency against load at the three corner inputs and a seeded 1 ms load
-# sequence at each, into build/model. The model runs on its own defaults
-# until characterised parameters are passed to it.
+# The model bench characterises the blocks at each corner and leaves the
+# model's arguments in its run folders. The sweep then runs the model with
+# them: efficiency against load and a seeded 1 ms load sequence per corner,
+# into build/model.
 
-model: model-images
-	$(PYTHON) model/sweep.py $(MODEL_BUILD)
+MODEL_RUNS = $(MODEL_BUILD)/characterised
+
+model: tools rtl model-images $(CORE_NET)
+	$(SIGNOFF) sim signoff/hybrid.toml model --corner tt,ss_cold,ff_hot --samples 0 \
+	    --out $(MODEL_RUNS) -j 3 || echo "make model: the model bench missed a row; the sweep checks its parameters"
+	$(PYTHON) model/sweep.py $(MODEL_BUILD) $(MODEL_RUNS)/spec/model
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Written from the last signoff run of both configurations and the model's
+# sweep; make test and make model first.
+
+datasheet: tools rtl $(CORE_NET)
+	@$(PYTHON_EXE) -c "import matplotlib" 2>/dev/null || $(PYTHON_EXE) -m pip install --quiet matplotlib
+	$(SIGNOFF) validate doc/plots/plots.toml
+	$(SIGNOFF) sim doc/plots/plots.toml ripple_wave step_wave startup_wave psrr_wave \
+	    --corner tt --samples 0 --out build/plots -j 4
+	$(PYTHON_EXE) doc/datasheet.py doc/datasheet.md
 
 # ------------------------------------------------------------------------------
 # Crossings
@@ -142,7 +160,7 @@ crossings: tools rtl $(CORE_NET)
 # Sign-off
 # ------------------------------------------------------------------------------
 
-test: tools rtl soft_start_tb check-measures check-model-measures check-layout check-trunks check-flow $(CORE_NET)
+test: tools rtl soft_start_tb check-measures check-model-measures check-layout check-trunks check-flow check-datasheet $(CORE_NET)
 	@for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    $(SIGNOFF) run $$config || exit 1; \

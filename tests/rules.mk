@@ -4,7 +4,7 @@
 
 PYTHON ?= python3
 
-.PHONY: check-measures check-model-measures check-layout check-trunks check-flow
+.PHONY: check-measures check-model-measures check-layout check-trunks check-flow check-datasheet
 
 check-measures:
 	$(PYTHON) tests/run_measures.py
@@ -36,3 +36,6 @@ check-trunks: $(CORE_GDS)
 
 check-flow:
 	$(PYTHON) tests/test_flow_figures.py
+
+check-datasheet:
+	$(PYTHON) tests/test_datasheet.py
