@@ -13,7 +13,7 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 Vset   load_set 0       PWL(0 0.3m  2u 0.3m  3u 15m)
 
 * step capped at 0.5 ns, which the comparator's decision nodes need (design notes 1.44)
-.tran 5n 9u 0 0.5n uic
+.tran 5n 8.5u 0 0.5n uic
 .save v(vout) v(vsup) v(vlogic) i(Vsup) i(Vlog) i(Lout) v(xdut.ctrl)
 
 .include $ROOT/benches/measure/efficiency.sp

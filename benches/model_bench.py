@@ -55,6 +55,7 @@ DECKS = [
     ("comparator",  "benches/comparator_trip.sp",   None,            COMPARATOR),
     ("conveyor",    "benches/conveyor_gain.sp",     None,            CONVEYOR),
     ("sense",       "benches/model/sense.sp",       None,            SENSE),
+    ("linear_zero", "benches/model/linear.sp",      ("iload", 0.0),    LINEAR),
     ("linear_low",  "benches/model/linear.sp",      ("iload", 0.5e-3), LINEAR),
     ("linear_high", "benches/model/linear.sp",      ("iload", 2e-3),   LINEAR),
     ("switch",      "benches/model/switch.sp",      None,            SWITCH),
@@ -64,7 +65,7 @@ DECKS = [
 
 # decks whose operating point starts from a settled power-up, because the
 # servo can park in a state with the sink off
-SETTLED = {"linear_low", "linear_high"}
+SETTLED = {"linear_zero", "linear_low", "linear_high"}
 
 # the transistors at 10 mA, for the comparison
 TRANSISTORS = ("transistors", "benches/ripple.sp", None,
@@ -187,11 +188,15 @@ def model_parameters(blocks, vdd):
     conduction = current**2*(switch["r_pmos_ohm"]*duty + switch["r_nmos_ohm"]*(1 - duty))
     switching = max(power["loss_heavy_mw"]*1e-3 - conduction, 0.0)
 
-    # standing current, straight through the sink currents at 0.5 and 2 mA;
-    # the quiescent bench's figure holds the no-load part, which the model adds
-    # on its own
+    # The model's standing current is a straight line through the figures at
+    # 0.5 and 2 mA, the comparator's band. The quiescent bench's figure holds
+    # the standing current at no load, which the model adds on its own.
     slope = (high["standing_ma"] - low["standing_ma"])/1.5
     noload = max(low["standing_ma"] - 0.5*slope, 0.0)
+    bias = blocks["quiescent"]["iq_ua"] - 1e3*blocks["linear_zero"]["standing_ma"]
+    if bias <= 0:
+        fail(f"the quiescent current {blocks['quiescent']['iq_ua']:.4g} uA is below the "
+             f"standing current at no load")
 
     return {
         "vin":          vdd,
@@ -214,7 +219,7 @@ def model_parameters(blocks, vdd):
         "dead_np_ns":   power["dead_np_ns"],
         "zcd_ma":       max(power["izcd_ma"], 0.0),
         "qg_pc":        1e12*switching*HEAVY_PERIOD/vdd,
-        "iq_ua":        max(blocks["quiescent"]["iq_ua"] - 1e3*noload, 0.0),
+        "iq_ua":        bias,
     }
 
 # ------------------------------------------------------------------------------

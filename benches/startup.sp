@@ -15,7 +15,7 @@ Rload  vout     0       80
 Vset   load_set 0       0
 
 * step capped at 0.5 ns, which the comparator's decision nodes need (design notes 1.44)
-.tran 5n 14u 0 0.5n uic
+.tran 5n 13.5u 0 0.5n uic
 .save v(vout) v(vin) v(release) v(lx) v(xdut.xpwr.pg)
 
 .include $ROOT/benches/measure/startup.sp

@@ -189,5 +189,5 @@ After the new output stage and the drawn core, CI took 86 to 112 minutes on 8 co
    * - 23
      - ``release`` rises at about 3.5 us and the output last enters the band at 2.3 to 4.1 us, so a start-up bench that ends a few microseconds after that entry stops about 3.5 us after release, and with ``release`` from a source elsewhere no run would show the whole circuit with its sequencer carrying the load.
      - medium
-     - The start-up bench runs to 14 us, 10.5 us after ``release`` rises, and the efficiency bench keeps the d_cosim sequencer at every corner.
+     - The start-up bench runs to 13.5 us, 10 us after ``release`` rises at 3.50 us, and the efficiency bench keeps the d_cosim sequencer at every corner.
      - ``startup`` and ``efficiency`` at every corner

@@ -12,7 +12,7 @@ Vsup   vsup     0       PWL(0 0 1u {vdd})
 Rload  vout     0       80
 Vset   load_set 0       0
 
-.tran 5n 14u 0 0.5n uic
+.tran 5n 13.5u 0 0.5n uic
 .save v(vout) v(vin) v(release) v(lx)
 
 .control

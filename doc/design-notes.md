@@ -208,7 +208,7 @@ The switching plateaus of the whole-circuit benches were 5.5 to 7 us long. The `
 | ss_cold | 2.06 | 2.05 | 2.01 |
 | ff_hot | 3.06 | 3.00 | 2.93 |
 
-Every switching plateau therefore gives the servo 3.5 us after its edge before the window opens. Mean windows are 1 us, and the ripple, switching-frequency and efficiency windows start 3.5 us after the edge and span 2 us, with the frequency and efficiency taken over eight whole periods (1.62 us at the slowest corner, 4.94 MHz). The regulation bench ends at 20 us instead of 23 us, the profile at 32.5 us instead of 40 us, and the ripple and efficiency benches keep their 8.5 us. The no-load plateau with its 0.2 mA pulse and windows, the idle plateaus of the profile and step benches, the quiescent bench and the AC settles keep their times. The start-up bench ends at 14 us, 10.5 us after `release` rises.
+Every switching plateau therefore gives the servo 3.5 us after its edge before the window opens. Mean windows are 1 us. The ripple window starts 3.5 us after the edge and spans 2.5 us, and the switching frequency and efficiency are taken over eight whole periods from the same start, so that the slowest case, 4.08 MHz at 10 mA and ss_cold with the decision-node capacitors of 1.44, still ends inside the window (the ninth rising edge of `ctrl` at 8.7 us). The regulation bench ends at 20 us instead of 23 us, the profile at 32.5 us instead of 40 us, the ripple bench at 9 us and the efficiency bench at 8.5 us, whose eighth period at 15 mA ends by 8.13 us at every corner. The no-load plateau with its 0.2 mA pulse and windows, the idle plateaus of the profile and step benches, the quiescent bench and the AC settles keep their times. The start-up bench ends at 13.5 us, 10 us after `release` rises at 3.50 us.
 
 ## 2 Attempts at missed rows
 
@@ -287,23 +287,27 @@ Attempts 11 to 13 only show that a changed step history passes this one case. Th
 
 ## 3 Crossing runs
 
-Every block's shortest bench was run once at the crossings of the specification's ranges (`make crossings`, a long sweep outside CI; its corners ff_wcs and ss_bcs are in `benches/crossings.toml`). The runs were made in pieces while the power stage was being mended, so `make crossings` has not been run end to end. The output stage and comparator were revised after these runs; their rows at the sign-off corners are in the README. The table gives the main figures.
+Every block's shortest bench was run once at the crossings of the specification's ranges by `make crossings`, end to end on the design of commit 375f772 (ten `signoff sim` runs, two threads each; its corners ff_wcs and ss_bcs are in `benches/crossings.toml`). The target ran every crossing and ended with "5 of 10 runs missed a row or failed". The table gives the main figures.
 
 | Block | Bench | ss, 85 C, 1.6 V | ff, -20 C, 2.0 V | ff, 85 C, 1.6 V | ff, wcs passives | ss, bcs passives | Result |
 |---|---|---|---|---|---|---|---|
-| bias, divider | `bias_divider` | units 4.99 and 4.97 uA, ratio 2.4015 | 5.01 and 5.15 uA, 2.4012 | 5.00 and 5.03 uA, 2.4012 | 5.01 and 5.15 uA, 2.4015 | 4.99 and 4.94 uA, 2.4012 | pass |
-| level_shifter | `level_shifter_levels` | low 0.028 V, 7.6 and 2.7 ns | 0.033 V, 3.0 and 1.1 ns | 0.023 V, 5.5 and 1.5 ns | 0.021 V, 3.9 and 1.4 ns | 0.041 V, 6.3 and 2.5 ns | pass; 0.036 V at ss, -20 C, 2.0 V |
-| power_stage | `power_stage_loads` | zcd 0.33 mA at 3 mA, ctrl to lx 3.78 ns | 1.31 mA, 1.76 ns | 0.71 mA, 2.85 ns | 0.90 mA, 2.05 ns | 0.52 mA, 3.32 ns | switch delay missed 3.5 ns at ss, 85 C before 1.41 (3.26 ns after it) |
-| comparator | `comparator_trip` | delay 7.23 ns, trips 8.74 and 2.87 uA | 5.71 ns | 5.62 ns | 5.88 ns | 5.88 ns | misses 4 ns everywhere (2.2) |
-| conveyor | `conveyor_gain` | gain 0.973, tracking 1.45 ns | 1.030, 1.25 ns | 0.991, 1.17 ns | 1.039, 1.50 ns | 0.967, 1.32 ns | pass |
+| bias, divider | `bias_divider` | units 4.99 and 4.97 uA, ratio 2.401 | 5.01 and 5.15 uA, 2.401 | 5.00 and 5.03 uA, 2.401 | 5.02 and 5.15 uA, 2.401 | 4.99 and 4.94 uA, 2.401 | pass |
+| level_shifter | `level_shifter_levels` | low 0.028 V | 0.033 V | 0.023 V | 0.021 V | 0.041 V | pass; 0.036 V at ss, -20 C, 2.0 V |
+| power_stage | `power_stage_loads` | zcd 0.33 mA at 3 mA, ctrl to lx 3.26 ns | 1.29 mA, 1.76 ns | 0.71 mA, 2.50 ns | 0.89 mA, 2.05 ns | 0.52 mA, 2.86 ns | pass |
+| comparator | `comparator_trip` | delay 11.35 ns | 10.82 ns | 9.26 ns | 10.85 ns | 9.51 ns | misses 4 ns everywhere (2.2) |
+| conveyor | `conveyor_gain` | gain 0.973, tracking 1.46 ns | 1.030, 1.24 ns | 0.991, 1.17 ns | 1.039, 1.50 ns | 0.967, 1.32 ns | pass |
 | class_ab | `class_ab_gout`, standing current at 1.25 mA | 0.968 mA | 0.735 | 0.928 | 0.775 | 0.994 | misses 1.0 to 1.2 mA everywhere (2.3) |
-| coupling, ota | `ota_coupling`, k_pass and k_sink | 1.43 and 1.61 | 1.23 and 1.64 | 1.22 and 1.38 | 1.41 and 1.46 | 1.27 and 1.66 | before the coupling of 1.32 and 1.33 |
-| ota | `ota_headroom` | 52.8 mV | 99.7 mV | -25.7 mV | -35.5 mV | 77.6 mV | the ss_cold row's margin is gone at ff with 1.6 V, before 1.32 to 1.35 |
-| class_ab | `inner_loop_pass`, worst margin | 44.7 deg | 45.1 | 48.7 | 42.4 | 47.2 | before 1.33 |
-| class_ab | `inner_loop_sink`, worst margin | 110.9 deg | 115.0 | 180 | 180 | 105.3 | pass (180 means no crossover) |
+| coupling, ota | `ota_coupling`, k_pass and k_sink | 2.19 and 1.98 | 1.77 and 1.97 | 1.76 and 1.64 | 2.12 and 1.76 | 1.84 and 1.98 | pass |
+| ota | `ota_headroom` | 99.9 mV | 99.7 mV | -25.7 mV | -35.5 mV | 97.6 mV | misses 50 mV at ff with 1.6 V and with wcs passives |
+| class_ab | `inner_loop_pass`, worst margin | 45.4 deg | 48.1 | 50.3 | 44.7 | 49.0 | misses 45 deg at ff_wcs and 15 mA |
+| class_ab | `inner_loop_sink`, worst margin | 88.3 deg | 85.5 | 125.8 | 180 | 99.1 | pass (180 means no crossover) |
+| ota, class_ab | `linear_loop`, worst margin | 62.8 deg, 23.0 dB | 62.1 deg, 21.5 dB | 66.6 deg, 21.2 dB | 71.3 deg, 19.3 dB | 61.7 deg, 24.0 dB | pass |
 | sense core | `sense`, ratio error | 1.61 % | 6.29 % | 1.08 % | 4.62 % | 1.14 % | pass |
 
-The level shifter also ran at its worst crossing, ss at -20 C with vin at 2.0 V and the logic rail at 1.08 V (`signoff sim signoff/hybrid.toml level_shifter_levels --corner ss_cold --at vdd=2.0`): its output stayed at or below 0.036 V while its input was low. The zero-current detector's case at ss and 85 C is kept as the project row `zcd_open_current_hot` (1.36). The switch delay at ss, 85 C was mended (1.41) and is kept as the project row `switch_delay_hot`. One case stays listed in `signoff/pending` under the key `crossings`: a rerun of the output stage and comparator crossings after their last revision. The power stage of 1.41 was also run at tt with 85 C: zcd 0.62 mA at 3 mA and 2.41 ns from ctrl to lx.
+Three cases miss a row that the sign-off corners meet, and stay listed in `signoff/pending` under the key `crossings`:
+- The amplifier's headroom at 15 mA is -25.7 mV at ff, 85 C and 1.6 V, and -35.5 mV at ff, 85 C, 2.0 V with wcs passives. The row holds the ss_cold case, where the amplifier has 97.5 mV. A device of the amplifier leaves saturation at these crossings, while the whole circuit still regulates at ff_hot with 1.6 V (4.77 mV of mean error in the rehearsal of 3404e64).
+- The pass inner loop has 44.7 degrees at ff_wcs and 15 mA against 45, as in the earlier crossing run.
+No attempt at them was made in this round.
 
 ## 4 Supply trunks of the drawn core
 
