@@ -35,39 +35,43 @@ The macro's ports are listed in the table below.
 
 ## 1 Results
 
-The figures below come from one rehearsal of `.ci/run` in a clean clone of commit 3c8d9c0 on this 8-core machine, which ran `signoff run` on both configurations. Whole-circuit rows simulate the drawn core from its extraction (Magic, capacitance only, fingers merged) with the other blocks as schematics with the kit's junction areas and estimated wire loads; block rows are schematics. In that rehearsal the start-up run at ss_cold stopped with "timestep too small" at 7.71 us (design notes 1.39), so the start-up deck now caps its step at 100 ps and its figures below come from `signoff sim signoff/hybrid.toml startup --samples 0` on the commit after it. The ripple and step runs at ff_hot printed their figures but also an error of the sequencer's co-simulation (design notes 1.42), so `signoff` voided them and the rehearsal ended SIGNOFF FAIL for `signoff/hybrid.toml`; their figures below are marked as printed. The other commits after 3c8d9c0 change only documents. Rows marked open are on the pending list, `signoff/pending`, with their reasons.
+The figures below come from one rehearsal of `.ci/run` in a clean clone of commit 3404e64 on this 8-core machine, which ran `signoff run` on both configurations: SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hybrid.toml`, whose only failures are on the pending list, `signoff/pending`. The whole `.ci/run` took 26 minutes of wall time. Whole-circuit rows simulate the drawn core from its extraction (Magic, capacitance only, fingers merged) with the other blocks as schematics with the kit's junction areas and estimated wire loads, which `signoff` reports as "on the schematic"; block rows are schematics. The model's rows were added after that rehearsal and come from `signoff sim signoff/hybrid.toml model --corner tt,ss_cold,ff_hot` on the circuit of that commit, about 1,090 CPU seconds for the three corners.
 
 The table below gives the specification's rows and the main function, stability and start-up rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Mean output error, 0 to 15 mA, 1.6 and 2.0 V (extracted core) | 48 mV | 3.79, 3.25 mV | 3.53, 2.97 mV | 4.54, 3.81 mV | met |
-| Mean output error, 8 mismatch samples at tt | 48 mV | 13.8 mV worst (2.4 to 13.8) | | | met |
-| Ripple at 10 mA (extracted core) | 40 mV | 18.2 mV at 7.01 MHz | 14.0 mV at 4.92 MHz | 27.9 mV at 8.39 MHz, printed by a voided run | met at tt and ss_cold; not measured at ff_hot |
-| Ripple at 10 mA, 8 mismatch samples at tt | 40 mV | 26.0 mV worst (16.7 to 26.0) | | | met |
-| Ripple at 10 mA, stretch | 15 mV | 18.2 mV | 14.0 mV | 27.9 mV, printed by a voided run | not met, gates nothing |
-| Efficiency at 15 mA, 1.8 V | 72 % | 75.7 % | 75.4 % | 76.0 % | met |
-| Inductor share of 15 mA, 1.8 V | 80 % | 90.7 % | 90.6 % | 90.8 % | met |
-| Undershoot, 1 to 15 mA step | 80 mV | 13.0 mV | 9.5 mV | 25.2 mV, printed by a voided run | met at tt and ss_cold; not measured at ff_hot |
+| Mean output error, 0 to 15 mA, 1.6 and 2.0 V (extracted core) | 48 mV | 3.86, 3.56 mV | 3.88, 3.18 mV | 4.77, 3.93 mV | met |
+| Mean output error, 8 mismatch samples at tt | 48 mV | 13.2 mV worst (2.5 to 13.2) | | | met |
+| Ripple at 10 mA (extracted core) | 40 mV | 20.6 mV at 5.83 MHz | 15.9 mV at 4.08 MHz | 31.2 mV at 7.07 MHz | met |
+| Ripple at 10 mA, 8 mismatch samples at tt | 40 mV | 24.1 mV worst (19.3 to 24.1) | | | met |
+| Ripple at 10 mA, stretch | 15 mV | 20.6 mV | 15.9 mV | 31.2 mV | not met, gates nothing |
+| Efficiency at 15 mA, 1.8 V | 72 % | 75.6 % | 75.4 % | 75.9 % | met |
+| Inductor share of 15 mA, 1.8 V | 80 % | 89.9 % | 89.6 % | 90.2 % | met |
+| Undershoot, 1 to 15 mA step | 80 mV | 14.0 mV | 10.9 mV | 24.2 mV | met |
 | Supply rejection at 100 kHz, 0.3 mA, switch in hold | 24 dB | 33.4 dB | 33.6 dB | 32.2 dB | met |
-| Quiescent current, 1.8 V | 600 uA | 504.4 uA | | | met |
+| Quiescent current, 1.8 V | 600 uA | 503.9 uA | | | met |
 | Loop phase margin, 0, 2 and 15 mA | 45 deg | 68.8 deg worst (2 mA) | 70.4 deg worst (2 mA) | 75.8 deg worst (2 mA) | met |
 | Loop gain margin, 0, 2 and 15 mA | 10 dB | 19.3 dB worst (0 mA) | 22.0 dB worst (0 mA) | 17.6 dB worst (0 mA) | met |
-| Start-up settling, 80 ohm | 20 us | 0.71 us | 1.10 us, from `signoff sim` with the cap (1514 s); the rehearsal's run stopped at 7.71 us | 0.38 us | met |
-| Load profile 0.3 to 15 mA, worst plateau | 48 mV | 3.50 mV, inductor share 90.6 % at 15 mA (tt) | | | met |
+| Start-up settling, 80 ohm | 20 us | 0.71 us | 1.10 us | 0.38 us | met |
+| Load profile 0.3 to 15 mA, worst plateau | 48 mV | 3.82 mV | | | met |
 | Sequencer testbench failures and unknown outputs | 0 | 0 and 0 | | | met |
-| Model switching frequency, sequencer flow | | not built | | | open |
-| Core: sensed current against linear current / 200, 0.5 and 2 mA (extracted) | 10 % | 0.5 to 1.7 % | | 3.7 % worst | met, SIGNOFF PASS for `signoff/core.toml` |
+| Sequencer flow, setup slack, slow and fast Liberty, 5% derate | 0 ns | 9.444 and 9.795 ns | | | met |
+| Sequencer flow, hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.298 and 0.125 ns | | | met |
+| Sequencer flow, detailed-route violations | 0 | 0 | | | met |
+| Model switching frequency at 10 mA against the transistors (extracted core) | 20 % | 2.37 % (5.96 against 5.83 MHz) | 6.64 % (4.35 against 4.08 MHz) | 0.44 % (7.11 against 7.07 MHz) | met |
+| Model efficiency at 15 mA, at the corner's input, stretch | 80 % | 78.5 % | 80.2 % | 76.8 % | not met at tt and ff_hot, gates nothing |
+| Core: sensed current against linear current / 200, 0.5 and 2 mA (extracted) | 10 % | | | 4.62 % worst | met, SIGNOFF PASS for `signoff/core.toml` |
 
-Efficiency, inductor share and undershoot are measured at every corner since the short switching decks cap their step at 100 ps (design notes 1.39). The profile ran to 40 us at tt in 2464 s of CPU.
+The comparator's decision nodes carry 40 fF each, so that the switching decks run at a 0.5 ns step cap with ngspice's default tolerances (design notes 1.44). The capacitors slowed the comparator, so the switching frequency at 10 mA fell from 7.06 to 5.83 MHz at tt and the ripple rose from 18.1 to 20.6 mV at tt and from 27.8 to 31.2 mV at ff_hot.
 
 The project's own rows, from the same run, are in the next table.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
 | No-load output after a 0.2 mA pulse | 2 mV | 1.52 mV at ff_hot, 1.6 V | met |
-| Switch gate drop during the hold | 0.3 V | 0.156 V (ss_cold, `signoff sim` with the cap) | met |
-| Third lx edge after release | 25 us | 1.56 us (ss_cold, `signoff sim` with the cap) | met |
+| Switch gate drop during the hold | 0.3 V | 0.156 V (ss_cold) | met |
+| Third lx edge after release | 25 us | 1.66 us (ss_cold) | met |
 | Standing current, 0 to 10 mA, switch idle | 0.15 to 1.5 mA | 0.158 and 1.475 mA | met |
 | Standing current at 1.25 mA of linear current | 1.0 to 1.2 mA | 0.775 mA (ff_hot), 0.864 (tt), 0.993 (ss_cold) | open, three attempts |
 | Gate coupling k at 10 mA, pass and sink | 1.5 | 1.79 and 1.63 (ff_hot) | met |
@@ -75,66 +79,91 @@ The project's own rows, from the same run, are in the next table.
 | Amplifier headroom, ss_cold, 15 mA | 50 mV | 97.5 mV | met |
 | Regulator alone, phase and gain margin | 45 deg, 10 dB | 62.3 deg (tt, 2 mA), 19.8 dB (ff_hot, 0 mA) | met |
 | Output offset sigma, 8 samples at tt | 10 mV | 6.95 mV | met |
-| Comparator delay on a 0.3 uA/ns ramp | 4 ns | 5.80 ns (ss_cold), 4.85 (tt), 4.94 (ff_hot) | open, three attempts |
+| Comparator delay on a 0.3 uA/ns ramp | 4 ns | 10.54 ns (tt), 10.36 (ss_cold), 10.03 (ff_hot) | open, three attempts |
 | Conveyor tracking and gain | 2 ns, 0.95 to 1.05 | 1.50 ns, 0.967 to 1.039 | met |
 | ctrl to lx edge, and at ss with 85 C | 3.5 ns | 2.86 ns (ss_cold); 3.26 ns | met |
 | Enable while release is low, vin ramp included | 0.1 V | 0.035 V | met |
 | Inductor current when the zero-current detector opens, 3 mA; also ss at 85 C | 0 mA | 0.51 mA; 0.33 mA | met |
 
-The output's offset, estimated from the samples: the `linear_offset` bench gives a sigma of 6.95 mV over 8 samples at tt (errors -8.8 to +12.4 mV from 1.2 V, mean +0.3 mV), and the 8 regulation samples of the whole circuit give worst-plateau errors of 2.4 to 13.8 mV.
+The output's offset, estimated from the samples: the `linear_offset` bench gives a sigma of 6.95 mV over 8 samples at tt, and the 8 regulation samples of the whole circuit give worst-plateau errors of 2.5 to 13.2 mV.
 
-The table below gives the CPU time of each whole-circuit bench in the rehearsal of 3c8d9c0, all runs together and the range of one run. One ngspice run uses one thread. The whole `.ci/run` took 112 minutes of wall time on 8 cores (the core's configuration about 3 minutes of it) and about 43,000 CPU seconds of ngspice, against the 30 minutes that CI aims at. The efficiency, step and ripple decks cap their step at 100 ps (design notes 1.39), and regulation runs are the longest part.
+### 1.1 Simulation cost
+
+Every switching deck caps its step at 0.5 ns and runs at ngspice's default `chgtol` and `trtol`, and the steady-state benches drive `release` from a source, so no XSPICE device forces `trtol=1` there (design notes 1.44). The ripple bench prints the accepted time points per simulated microsecond of its window. The table compares them with the earlier settings (`chgtol=1e-16`, the sequencer's forced `trtol=1`, no cap), taken on the same circuit before the decision-node capacitors with a scratch copy of the ripple deck.
+
+| Corner | Earlier settings | Rehearsal of 3404e64 | Ratio |
+|---|---|---|---|
+| tt | 19,877 | 5,263 | 0.26 |
+| ss_cold | 14,291 | 4,379 | 0.31 |
+| ff_hot | 22,588 | 5,867 | 0.26 |
+
+Switching plateaus last the servo's settling after a load step, at most 3.06 us in `make servo`, plus their window (design notes 1.45). The table below gives the CPU time of each bench in the rehearsal of 3404e64, all runs together and the range of one run, from ngspice's own analysis time. One ngspice run uses one thread.
 
 | Bench | Simulated time | Runs | CPU, all runs | CPU, one run |
 |---|---|---|---|---|
-| regulation | 23 us | 14 | 19,638 s | 886 to 1,710 s |
-| ripple | 8.5 us | 11 | 10,742 s | 771 to 1,084 s |
-| efficiency | 8.5 us | 3 | 2,796 s | 903 to 955 s |
-| step | 11 us | 3 | 2,190 s | 595 to 823 s |
-| startup | 20 us | 3 | 3,320 s | 241 (stopped) to 1,646 s, before its cap; 1,514 to 2,064 s with it (`signoff sim`) |
-| profile | 40 us | 1 | 2,464 s | |
-| power_stage_loads | 6 cases | 4 | 1,287 s | 309 to 356 s |
-| quiescent | 10 us | 1 | 40 s | |
-| loop, psrr | AC after a 12 us settle | 12 | 409 s | 25 to 44 s |
-| block benches | | | under 400 s | 8 to 31 s |
+| regulation | 20 us | 14 | 5,019 s | 273 to 431 s |
+| ripple | 9 us | 11 | 2,137 s | 160 to 231 s |
+| startup | 14 us, with the sequencer | 3 | 1,100 s | 284 to 436 s |
+| efficiency | 9 us, with the sequencer | 3 | 780 s | 249 to 267 s |
+| power_stage_loads | 4 cases | 4 | 484 s | 114 to 126 s |
+| profile | 32.5 us | 1 | 476 s | |
+| step | 11 us | 3 | 368 s | 98 to 141 s |
+| loop, psrr | AC after a 12 us settle | 12 | 255 s | 19 to 24 s |
+| comparator_trip, conveyor_gain, level_shifter_levels, quiescent | | 10 | 138 s | 6 to 26 s |
+| AC and operating-point block benches | | 84 | not recorded, a second or two each | |
+| flow | RTL to routed GDS | 1 | 77 s (70 s wall, two threads) | |
+
+The transistor rows took about 10,800 CPU seconds of ngspice in all, against the 8,000 seconds that the plan's budget gives them. The regulation bench alone takes 5,000 seconds: 14 runs of 20 us, whose 9 us no-load plateau keeps its length and still pays the 0.5 ns cap (about 2,000 points a microsecond). The arithmetic per bench, with about 8 CPU seconds per idle microsecond and 24 to 29 per switching microsecond: regulation 14 runs x (9 us idle x 8 + 11 us switching x 24) = about 4,700 s (5,019 s measured); ripple 11 x (3 us x 8 + 6 us x 24) = about 1,850 s (2,137 s measured); startup 3 x 14 us x 26 with the sequencer = about 1,100 s; efficiency 3 x 9 us x 29 = about 780 s.
+
+### 1.2 Block figures
 
 The block benches give the figures below at tt, each from the named bench.
 
 | Figure | Value | Bench |
 |---|---|---|
-| Comparator trip points (in_n current) | 9.85 uA rising, 2.71 uA falling | `comparator_trip` |
+| Comparator trip points (in_n current) | 10.08 uA rising, 2.44 uA falling | `comparator_trip` |
 | Comparator supply current | 48.8 uA | `comparator_trip` |
-| Conveyor supply current, x offset at -10 uA | 26.7 uA, -75 to -84 mV | `conveyor_gain` |
 | Power stage dead times, P off to N on and N off to P on | 1.92 ns and 0.59 ns | `power_stage_loads` |
-| Linear-stage output conductance at 5 MHz, 0.5 to 2 mA | 65 to 105 mS | `class_ab_gout` |
-| Core area | 64,075 um2 | `signoff/core.toml` |
+| Switch resistances at 15 mA, PMOS and NMOS | 1.32 and 1.15 ohm | `model` (`benches/model/switch.sp`) |
+| Linear-stage output conductance at 5 MHz, 0.5 and 2 mA (extracted core) | 97 and 173 mS | `model` (`benches/model/linear.sp`) |
+| Core area | 72,852 um2 | `signoff/core.toml` |
 
-The drawn core is shown below: four pass rows and two sink rows around the two replica rows, with dummies and ties in every row, and the conveyor beside the trunks.
+The drawn core is shown below: four pass rows and two sink rows around the two replica rows, with dummies and ties in every row, and the conveyor beside the trunks. The vin and vout trunks are 9.6 um wide for the pass's 16 mA in hold at full load (design notes 4).
 
 ![sense_core layout](doc/sense_core.png)
 
+The routed sequencer from the stock OpenROAD flow is shown below.
+
+![Routed sequencer](doc/soft_start_routed.png)
+
 ## 2 Use
 
-The project needs the `signoff` command installed on the machine, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, GNU make, Python with the `klayout` module (`$PYTHON_EXE`, which CI installs from PyPI where it is missing) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
+The project needs the `signoff` command installed on the machine, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, GNU make, Python with the `klayout` module (`$PYTHON_EXE`, which CI installs from PyPI where it is missing), the stock OpenROAD flow under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. `make datasheet` also needs matplotlib, which it installs from PyPI where it is missing. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the sequencer image and the drawn core, runs the measurement and layout tests, and runs `signoff run` on every configuration in `signoff/` (the README's test command; `.ci/run` calls it) |
+| `make test` | builds the sequencer image, the model and the drawn core, runs the measurement, model, layout, flow-report and datasheet tests, and runs `signoff run` on every configuration in `signoff/` (the README's test command; `.ci/run` calls it) |
 | `make core` | draws `sense_core` into `build/layout/`, extracts it, merges its fingers into `build/extracted/sense_core_merged.spice`, and runs DRC, LVS and extraction through `signoff/core.toml` |
 | `make typ` | runs the whole circuit through the 0.3 to 15 mA load profile at the typical corner |
 | `make corners` | runs the whole-circuit benches at the three corners |
 | `make mc` | runs the regulation and ripple benches over 8 fixed-seed mismatch samples |
+| `make servo` | steps the load from 0.3 mA to 3, 10 and 15 mA at every corner and prints the servo's settling time, on which the benches' switching plateaus rest (design notes 1.45) |
+| `make seq` | runs the sequencer's self-checking Icarus testbench with its reset test, the sequencer's testbench around the loop model, and the stock OpenROAD flow on `rtl/soft_start.sv` for ihp-sg13g2 with sg13g2_stdcell in `build/flow`, which prints the worst setup and hold slack at the slow and fast Liberty corners with a 5% derate and the detailed router's violations |
+| `make model` | characterises the blocks at every corner through the `model` bench, then sweeps the model's efficiency from 0.3 to 15 mA and runs a seeded 1 ms load sequence at every corner, into `build/model/` |
+| `make datasheet` | runs the waveform decks of `doc/plots/` at tt and writes `doc/datasheet.md` and its plots from the last `signoff run` and the model's sweep; run `make test` and `make model` first |
 | `make crossings` | runs every block's shortest bench at the crossings of the specification's ranges, a long sweep outside CI (design notes 3) |
-| `make doc/sense_core.png` | writes the layout picture of the core from its GDS |
+| `make doc/sense_core.png`, `make doc/soft_start_routed.png` | write the layout pictures of the core and of the routed sequencer |
 
 ## 3 Files
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one hand-written SPICE subcircuit per block, `sense_core.sp` over the drawn blocks, and `hybrid_supply.sp` over them all |
-| `layout/` | the core's layout script, the finger merge of its extraction and the picture generator |
-| `rtl/`, `tb/` | the soft-start sequencer and its self-checking Icarus testbench |
-| `benches/` | ngspice decks, the shared harness, the settled AC runner and the crossing configurations |
+| `layout/` | the core's layout script, the finger merge of its extraction, the trunk check and the picture generator |
+| `rtl/`, `tb/` | the soft-start sequencer, its self-checking Icarus testbench, and its testbench around the loop model |
+| `flow/` | the stock OpenROAD flow's script, configuration and SDC for the sequencer, and the parser of its reports |
+| `model/` | the real-number SystemVerilog model of the loop, its testbenches and its sweep |
+| `benches/` | ngspice decks, the shared harness, the settled AC runner, the model's characterisation bench and decks, and the servo and crossing configurations |
 | `signoff/` | the sign-off configurations, the copied limits and the pending list |
-| `tests/` | known-answer cases of the measurements, the finger-merge test and the planted faults |
-| `doc/` | design review table, design notes and the layout picture |
+| `tests/` | known-answer cases of the measurements, the layout, flow, model and datasheet tests, and the planted faults |
+| `doc/` | design review table, design notes, the datasheet with its generator, plots and waveform decks, and the layout pictures |
