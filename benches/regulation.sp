@@ -9,7 +9,7 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 .include $ROOT/benches/release_source.sp
 
 * The no-load plateau and its 0.2 mA pulse at 3 us keep their times. Each
-* switching plateau gives the servo 3.5 us to settle (3.06 us at most in
+* switching plateau gives the servo 3.5 us to settle (3.43 us at most in
 * make servo) before its 1 us window.
 Vset   load_set 0       PWL(0 0  3u 0  3.1u 0.2m  3.9u 0.2m  4u 0  9u 0
 +                           10u 3m  14.5u 3m  15.5u 15m  20u 15m)

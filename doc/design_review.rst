@@ -184,7 +184,7 @@ After the new output stage and the drawn core, CI took 86 to 112 minutes on 8 co
    * - 22
      - Idle time costs little, and the servo settles more slowly as the load falls, so a shorter or later no-load window would read a decaying ring lower and close ``noload_settle`` with no design change.
      - medium
-     - Only switching plateaus are shortened, to 3.5 us of settling and their window, from the ``servo_step`` bench run per load and corner (``make servo``, settling 1.54 to 3.06 us, design notes 1.45). The no-load plateau, its pulse and windows, the quiescent window and the AC settles keep their times.
+     - Only switching plateaus are shortened, to 3.5 us of settling and their window, from the ``servo_step`` bench run per load and corner (``make servo``, settling 1.56 to 3.43 us, design notes 1.45). The no-load plateau, its pulse and windows, the quiescent window and the AC settles keep their times.
      - ``make servo``; ``quiescent``; ``noload_settle`` on the unchanged window of ``regulation``
    * - 23
      - ``release`` rises at about 3.5 us and the output last enters the band at 2.3 to 4.1 us, so a start-up bench that ends a few microseconds after that entry stops about 3.5 us after release, and with ``release`` from a source elsewhere no run would show the whole circuit with its sequencer carrying the load.

@@ -97,7 +97,7 @@ Every switching deck caps its step at 0.5 ns and runs at ngspice's default `chgt
 | ss_cold | 14,291 | 4,379 | 0.31 |
 | ff_hot | 22,588 | 5,867 | 0.26 |
 
-Switching plateaus last the servo's settling after a load step, at most 3.06 us in `make servo`, plus their window (design notes 1.45). The table below gives the CPU time of each bench in the rehearsal of 3404e64, all runs together and the range of one run, from ngspice's own analysis time. One ngspice run uses one thread.
+Switching plateaus last 3.5 us, the servo's settling after a load step (at most 3.43 us in `make servo`), plus their window (design notes 1.45). The table below gives the CPU time of each bench in the rehearsal of 3404e64, all runs together and the range of one run, from ngspice's own analysis time. One ngspice run uses one thread.
 
 | Bench | Simulated time | Runs | CPU, all runs | CPU, one run |
 |---|---|---|---|---|

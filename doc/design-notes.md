@@ -200,15 +200,17 @@ A step of h gives a node of capacitance C a companion conductance of 1.5 C/h und
 
 ### 1.45 Bench timing from the servo's settling
 
-The switching plateaus of the whole-circuit benches were 5.5 to 7 us long. The `servo_step` bench (`make servo`) steps the load from 0.3 mA to 3, 10 or 15 mA with a 1 us edge at 3 us, as the ripple and efficiency benches do, and reads the standing-current servo's node y through a 200 ns average. Its settling time runs from the end of the edge to the last time y lies outside 5% of its step, which is three time constants of a first-order servo. The table gives the settling time in microseconds from `make servo` (0.3 ns cap).
+The switching plateaus of the whole-circuit benches were 5.5 to 7 us long. The `servo_step` bench (`make servo`) steps the load from 0.3 mA to 3, 10 or 15 mA with a 1 us edge at 3 us, as the ripple and efficiency benches do, and reads the standing-current servo's node y through a 200 ns average. Its settling time runs from the end of the edge to the last time y lies outside 5% of its step, which is three time constants of a first-order servo. The table gives the settling time in microseconds from `make servo`, first on commit 979e8f2 (0.3 ns cap, no decision-node capacitors), then on commit 116782f (0.5 ns cap, 40 fF on each decision node).
 
-| Corner | 3 mA | 10 mA | 15 mA |
-|---|---|---|---|
-| tt | 1.54 | 2.26 | 2.23 |
-| ss_cold | 2.06 | 2.05 | 2.01 |
-| ff_hot | 3.06 | 3.00 | 2.93 |
+| Corner | 3 mA | 10 mA | 15 mA | 3 mA, 116782f | 10 mA, 116782f | 15 mA, 116782f |
+|---|---|---|---|---|---|---|
+| tt | 1.54 | 2.26 | 2.23 | 1.56 | 3.27 | 3.43 |
+| ss_cold | 2.06 | 2.05 | 2.01 | 2.07 | 2.05 | 1.93 |
+| ff_hot | 3.06 | 3.00 | 2.93 | 3.07 | 3.00 | 2.98 |
 
-Every switching plateau therefore gives the servo 3.5 us after its edge before the window opens. Mean windows are 1 us. The ripple window starts 3.5 us after the edge and spans 2.5 us, and the switching frequency and efficiency are taken over eight whole periods from the same start, so that the slowest case, 4.08 MHz at 10 mA and ss_cold with the decision-node capacitors of 1.44, still ends inside the window (the ninth rising edge of `ctrl` at 8.7 us). The regulation bench ends at 20 us instead of 23 us, the profile at 32.5 us instead of 40 us, the ripple bench at 9 us and the efficiency bench at 8.5 us, whose eighth period at 15 mA ends by 8.13 us at every corner. The no-load plateau with its 0.2 mA pulse and windows, the idle plateaus of the profile and step benches, the quiescent bench and the AC settles keep their times. The start-up bench ends at 13.5 us, 10 us after `release` rises at 3.50 us.
+At tt the servo node moves by only 21 to 25 mV, so its 5% band is about 1.1 mV and the residual switching content of the 200 ns average sets the last crossing. The slower comparator of 1.44 lengthened the tt figures at 10 and 15 mA.
+
+Every switching plateau therefore gives the servo 3.5 us after its edge before the window opens, which covers the longest settling, 3.43 us. Mean windows are 1 us. The ripple window starts 3.5 us after the edge and spans 2.5 us, and the switching frequency and efficiency are taken over eight whole periods from the same start, so that the slowest case, 4.08 MHz at 10 mA and ss_cold with the decision-node capacitors of 1.44, still ends inside the window (the ninth rising edge of `ctrl` at 8.7 us). The regulation bench ends at 20 us instead of 23 us, the profile at 32.5 us instead of 40 us, the ripple bench at 9 us and the efficiency bench at 8.5 us, whose eighth period at 15 mA ends by 8.13 us at every corner. The no-load plateau with its 0.2 mA pulse and windows, the idle plateaus of the profile and step benches, the quiescent bench and the AC settles keep their times. The start-up bench ends at 13.5 us, 10 us after `release` rises at 3.50 us.
 
 ## 2 Attempts at missed rows
 
