@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from settled_ac import CONTROL, NODE_IC, ROOT, SETTLE_MAX, SETTLE_STEP, SETTLE_STOP, assemble  # noqa: E402
+from settled_ac import ROOT, assemble, power_up  # noqa: E402
 
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 MODEL_TB = ROOT / "build" / "model" / "loop_tb.vvp"
@@ -136,23 +136,7 @@ def simulate(tag, deck, override, wanted, workdir, header, netlist):
 
 def settled(tag, text, workdir):
     """The deck with .nodeset lines from the end of a power-up transient."""
-    settle = workdir / f"{tag}_settle.sp"
-    control = (".control\n"
-               f"tran {SETTLE_STEP} {SETTLE_STOP} 0 {SETTLE_MAX} uic\n"
-               f"wrnodev {tag}_settle.ic\n"
-               ".endc\n")
-    body = CONTROL.sub("", text)
-    settle.write_text(body.replace("\n.end\n", "\n" + control + ".end\n"))
-    result = subprocess.run(["ngspice", "-b", settle.name], cwd=workdir,
-                            capture_output=True, text=True)
-    (workdir / f"{tag}_settle.log").write_text(result.stdout + result.stderr)
-    ic_file = workdir / f"{tag}_settle.ic"
-    nodesets = []
-    if ic_file.is_file():
-        for line in ic_file.read_text().splitlines():
-            match = NODE_IC.match(line.strip())
-            if match and "#" not in match.group(1):
-                nodesets.append(f".nodeset {match.group(1)} = {match.group(2)}")
+    result, nodesets = power_up(text, workdir, f"{tag}_settle")
     if result.returncode != 0 or not nodesets:
         fail(f"the power-up transient of {tag} failed")
     return text.replace("\n.end\n", "\n" + "\n".join(nodesets) + "\n.end\n")

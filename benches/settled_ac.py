@@ -72,6 +72,27 @@ def ngspice(deck, workdir):
     return result
 
 
+def power_up(text, workdir, name="settle"):
+    """Run a deck's text as a power-up transient, and return ngspice's result
+    and the final node voltages as .nodeset lines."""
+    deck = workdir / f"{name}.sp"
+    control = (".control\n"
+               f"tran {SETTLE_STEP} {SETTLE_STOP} 0 {SETTLE_MAX} uic\n"
+               f"wrnodev {name}.ic\n"
+               "rusage time\n"
+               ".endc\n")
+    deck.write_text(CONTROL.sub("", text).replace("\n.end\n", "\n" + control + ".end\n"))
+    result = ngspice(deck, workdir)
+    nodesets = []
+    ic_file = workdir / f"{name}.ic"
+    if ic_file.is_file():
+        for line in ic_file.read_text().splitlines():
+            match = NODE_IC.match(line.strip())
+            if match and "#" not in match.group(1):
+                nodesets.append(f".nodeset {match.group(1)} = {match.group(2)}")
+    return result, nodesets
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: settled_ac.py BENCH_DECK")
@@ -81,22 +102,7 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
 
     # power-up transient
-    settle = workdir / "settle.sp"
-    text = CONTROL.sub("", assemble(bench, header, netlist))
-    control = (".control\n"
-               f"tran {SETTLE_STEP} {SETTLE_STOP} 0 {SETTLE_MAX} uic\n"
-               "wrnodev settle.ic\n"
-               "rusage time\n"
-               ".endc\n")
-    settle.write_text(text.replace("\n.end\n", "\n" + control + ".end\n"))
-    result = ngspice(settle, workdir)
-    nodesets = []
-    ic_file = workdir / "settle.ic"
-    if ic_file.is_file():
-        for line in ic_file.read_text().splitlines():
-            match = NODE_IC.match(line.strip())
-            if match and "#" not in match.group(1):
-                nodesets.append(f".nodeset {match.group(1)} = {match.group(2)}")
+    result, nodesets = power_up(assemble(bench, header, netlist), workdir)
     if result.returncode != 0 or not nodesets:
         sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
         sys.exit("settled_ac.py: the power-up transient failed")

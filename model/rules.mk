@@ -37,6 +37,6 @@ $(MODEL_BUILD)/sequence_tb.vvp: $(MODEL_SV) model/sequence_tb.sv
 soft_start_model_tb: $(MODEL_BUILD)/soft_start_model_tb.vvp
 	$(VVP) -n $< +coarse_ns=1.0
 
-$(MODEL_BUILD)/soft_start_model_tb.vvp: $(SOFT_START_SV) model/hybrid_loop.sv tb/soft_start_model_tb.sv
+$(MODEL_BUILD)/soft_start_model_tb.vvp: $(SOFT_START_SV) model/hybrid_loop.sv tb/soft_start_model_tb.sv tb/soft_start_reference.svh
 	$(need_icarus)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s soft_start_model_tb -o $@ $^
+	$(IVERILOG) $(IVERILOG_FLAGS) -s soft_start_model_tb -o $@ $(filter %.sv,$^)

@@ -26,21 +26,7 @@ module sequence_tb;
     hybrid_loop model (
         .enable      (enable),
         .iload       (load),
-        .vout        (vout),
-        .lx          (lx),
-        .i_ind       (i_ind),
-        .i_lin       (i_lin),
-        .i_sink      (i_sink),
-        .in_n        (in_n),
-        .energy_in   (energy_in),
-        .energy_out  (energy_out),
-        .charge_ind  (charge_ind),
-        .charge_load (charge_load),
-        .ctrl        (ctrl),
-        .p_on        (p_on),
-        .n_on        (n_on),
-        .idle        (idle),
-        .tick        (tick)
+        .*
     );
 
     loop_measure meter ();

@@ -33,9 +33,9 @@ $(RTL_BUILD)/soft_start.vvp: $(SOFT_START_SV)
 soft_start_tb: $(RTL_BUILD)/soft_start_tb.vvp
 	$(VVP) -n $<
 
-$(RTL_BUILD)/soft_start_tb.vvp: $(SOFT_START_TB) $(SOFT_START_SV)
+$(RTL_BUILD)/soft_start_tb.vvp: $(SOFT_START_TB) $(SOFT_START_SV) tb/soft_start_reference.svh
 	@command -v $(IVERILOG) >/dev/null 2>&1 || { \
 	    echo "rtl/rules.mk: $(IVERILOG) not found; install Icarus Verilog or set IVERILOG" >&2; \
 	    exit 1; }
 	@mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s soft_start_tb -o $@ $^
+	$(IVERILOG) $(IVERILOG_FLAGS) -s soft_start_tb -o $@ $(filter %.sv,$^)

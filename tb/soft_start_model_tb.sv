@@ -40,21 +40,7 @@ module soft_start_model_tb;
     hybrid_loop model (
         .enable      (release_out),
         .iload       (load),
-        .vout        (vout),
-        .lx          (lx),
-        .i_ind       (i_ind),
-        .i_lin       (i_lin),
-        .i_sink      (i_sink),
-        .in_n        (in_n),
-        .energy_in   (energy_in),
-        .energy_out  (energy_out),
-        .charge_ind  (charge_ind),
-        .charge_load (charge_load),
-        .ctrl        (ctrl),
-        .p_on        (p_on),
-        .n_on        (n_on),
-        .idle        (idle),
-        .tick        (tick)
+        .*
     );
 
     task automatic fail(input string message);
@@ -64,27 +50,10 @@ module soft_start_model_tb;
     endtask
 
     // -------------------------------------------------------------------------
-    // Reference model
+    // Reference model and stimulus helpers
     // -------------------------------------------------------------------------
-    // streak counts the rising clock edges in a row that sampled en high.
-    // Release rises two edges after streak reaches hold_cycles + 1 and drops
-    // two edges after the first one that samples en low.
 
-    int streak;
-    int streak_prev;
-    bit expected;
-
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            streak      = 0;
-            streak_prev = 0;
-            expected    = 1'b0;
-        end else begin
-            expected    = (streak_prev > 0) && (expected || streak_prev >= int'(hold_cycles) + 1);
-            streak_prev = streak;
-            streak      = en ? ((streak < 1000) ? streak + 1 : streak) : 0;
-        end
-    end
+    `include "tb/soft_start_reference.svh"
 
     // -------------------------------------------------------------------------
     // Switch node
@@ -152,19 +121,6 @@ module soft_start_model_tb;
     // -------------------------------------------------------------------------
     // Stimulus helpers
     // -------------------------------------------------------------------------
-    // Inputs move between the falling edge and 40 ns after it, clear of the
-    // rising edge.
-
-    task automatic settle_point();
-        @(negedge clk);
-        #($urandom_range(1, 40));
-    endtask
-
-    task automatic drive_en(input bit level, input int cycles);
-        settle_point();
-        en = level;
-        repeat (cycles) @(negedge clk);
-    endtask
 
     // The switch must stop once release falls: P open, N opened by the
     // zero-current detector, lx damped.
