@@ -60,7 +60,7 @@ The table below gives the specification's rows and the main function, stability 
 | Sequencer flow, hold slack, slow and fast Liberty, 5% derate | 0 ns | 0.298 and 0.125 ns | | | met |
 | Sequencer flow, detailed-route violations | 0 | 0 | | | met |
 | Model switching frequency at 10 mA against the transistors (extracted core) | 20 % | 2.37 % (5.96 against 5.83 MHz) | 6.64 % (4.35 against 4.08 MHz) | 0.44 % (7.11 against 7.07 MHz) | met |
-| Model efficiency at 15 mA, at the corner's input, stretch | 80 % | 78.5 % | 80.2 % | 76.8 % | not met at tt and ff_hot, gates nothing |
+| Model efficiency at 15 mA, at the corner's input, stretch | 80 % | 77.1 % | 79.1 % | 75.6 % | not met, gates nothing |
 | Core: sensed current against linear current / 200, 0.5 and 2 mA (extracted) | 10 % | | | 4.62 % worst | met, SIGNOFF PASS for `signoff/core.toml` |
 
 The comparator's decision nodes carry 40 fF each, so that the switching decks run at a 0.5 ns step cap with ngspice's default tolerances (design notes 1.44). The capacitors slowed the comparator, so the switching frequency at 10 mA fell from 7.06 to 5.83 MHz at tt and the ripple rose from 18.1 to 20.6 mV at tt and from 27.8 to 31.2 mV at ff_hot.
@@ -84,6 +84,7 @@ The project's own rows, from the same run, are in the next table.
 | ctrl to lx edge, and at ss with 85 C | 3.5 ns | 2.86 ns (ss_cold); 3.26 ns | met |
 | Enable while release is low, vin ramp included | 0.1 V | 0.035 V | met |
 | Inductor current when the zero-current detector opens, 3 mA; also ss at 85 C | 0 mA | 0.51 mA; 0.33 mA | met |
+| Comparator band that the model is characterised with | 5 uA | 7.50 uA (ff_hot), 7.53 (ss_cold), 7.64 (tt) | met |
 
 The output's offset, estimated from the samples: the `linear_offset` bench gives a sigma of 6.95 mV over 8 samples at tt, and the 8 regulation samples of the whole circuit give worst-plateau errors of 2.5 to 13.2 mV.
 

@@ -212,6 +212,18 @@ At tt the servo node moves by only 21 to 25 mV, so its 5% band is about 1.1 mV a
 
 Every switching plateau therefore gives the servo 3.5 us after its edge before the window opens, which covers the longest settling, 3.43 us. Mean windows are 1 us. The ripple window starts 3.5 us after the edge and spans 2.5 us, and the switching frequency and efficiency are taken over eight whole periods from the same start, so that the slowest case, 4.08 MHz at 10 mA and ss_cold with the decision-node capacitors of 1.44, still ends inside the window (the ninth rising edge of `ctrl` at 8.7 us). The regulation bench ends at 20 us instead of 23 us, the profile at 32.5 us instead of 40 us, the ripple bench at 9 us and the efficiency bench at 8.5 us, whose eighth period at 15 mA ends by 8.13 us at every corner. The no-load plateau with its 0.2 mA pulse and windows, the idle plateaus of the profile and step benches, the quiescent bench and the AC settles keep their times. The start-up bench ends at 13.5 us, 10 us after `release` rises at 3.50 us.
 
+### 1.46 Characterising the loop model
+
+The model bench (`benches/model_bench.py`) runs, at each corner and on the corner's own netlists, the comparator's ramp bench, the conveyor bench, a sense deck and a linear-stage deck on the extracted core (`benches/model/`), a switch-resistance deck, the power stage bench and the quiescent bench, and maps their figures onto the model's arguments: the trips and delays, the conveyor's delay and the replica and conveyor gain together, the output conductance at 5 MHz at 0.5 and 2 mA divided by the gate coupling, the standing current as a straight line through 0.5 and 2 mA, the switch resistances, delays and dead times, the zero-current detector's opening current, an equivalent gate charge from the heavy case's loss less its conduction loss, and the bias current as the quiescent current less the standing current at no load. Three failures were met on the way.
+
+- The linear-stage deck first read the sink's current at the core's ground pin and got zero, because ngspice joins every node named gnd to ground, inside the extracted subcircuit too. The deck now reads the core's supply current less the load.
+- From a plain operating point the servo parked with the sink off at two of three loads. The deck now starts its operating point from a settled power-up, as the loop and supply-rejection benches do.
+- The switch deck first read the low-side switch 0.7 to 1 us after it closed, where the idle limit had already opened it and lx sat on the body diode (23 ohm). It now reads it 0.2 to 0.4 us after it closes (1.15 ohm at tt).
+
+With these, the model's switching frequency at 10 mA lies within 0.4 to 6.6 % of the transistors' at the three corners, and its ripple within 1 mV at tt and ff_hot (`signoff sim signoff/hybrid.toml model`).
+
+The planted comparator fault (the diodes of the decision pair at twice the cross halves' beta) first made the bench stop with an error at the comparator deck, but `signoff` counts a bench that gives no value as an error, not as a row that went from pass to fail, so the fault was not caught in the rehearsal of aa889bc. The bench now prints the band between the comparator's trips, which the project row `model_comparator_band` holds to 5 uA, and stops there without running the model when the band is below it. Under the fault the band is 0.31 uA at tt.
+
 ## 2 Attempts at missed rows
 
 Each table below lists the attempts at a row that was missed, with the run that gave each figure. Whole-circuit figures from scratch runs were taken with `signoff sim signoff/hybrid.toml BENCH --corner C --samples 0`, one thread per run, on the schematic unless the extracted core is named.
