@@ -35,7 +35,7 @@ The macro's ports are listed in the table below.
 
 ## 1 Results
 
-The figures below come from one rehearsal of `.ci/run` in a clean clone of commit 3404e64 on this 8-core machine, which ran `signoff run` on both configurations: SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hybrid.toml`, whose only failures are on the pending list, `signoff/pending`. The whole `.ci/run` took 26 minutes of wall time. Whole-circuit rows simulate the drawn core from its extraction (Magic, capacitance only, fingers merged) with the other blocks as schematics with the kit's junction areas and estimated wire loads, which `signoff` reports as "on the schematic"; block rows are schematics. The model's rows were added after that rehearsal and come from `signoff sim signoff/hybrid.toml model --corner tt,ss_cold,ff_hot` on the circuit of that commit, about 1,090 CPU seconds for the three corners.
+The figures below come from one rehearsal of `.ci/run` in a clean clone of commit 70d1a72 on this 8-core machine, which ran `signoff run` on both configurations: SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hybrid.toml`, whose only failures are on the pending list, `signoff/pending`, and whose four planted faults were all caught. The whole `.ci/run` took 33 minutes of wall time and 14,589 CPU seconds (`/usr/bin/time`); the rehearsal of commit aa889bc an hour earlier, with the same benches, took 26.5 minutes and 11,561 CPU seconds, and its per-run ngspice times were 15 to 35 % lower throughout, so the machine's speed varies by that much between runs. Whole-circuit rows simulate the drawn core from its extraction (Magic, capacitance only, fingers merged) with the other blocks as schematics with the kit's junction areas and estimated wire loads, which `signoff` reports as "on the schematic"; block rows are schematics. The figures equal those of the rehearsal of 3404e64 to the last digit, except for the model's rows, which that commit did not have.
 
 The table below gives the specification's rows and the main function, stability and start-up rows.
 
@@ -61,7 +61,7 @@ The table below gives the specification's rows and the main function, stability 
 | Sequencer flow, detailed-route violations | 0 | 0 | | | met |
 | Model switching frequency at 10 mA against the transistors (extracted core) | 20 % | 2.37 % (5.96 against 5.83 MHz) | 6.64 % (4.35 against 4.08 MHz) | 0.44 % (7.11 against 7.07 MHz) | met |
 | Model efficiency at 15 mA, at the corner's input, stretch | 80 % | 77.1 % | 79.1 % | 75.6 % | not met, gates nothing |
-| Core: sensed current against linear current / 200, 0.5 and 2 mA (extracted) | 10 % | | | 4.62 % worst | met, SIGNOFF PASS for `signoff/core.toml` |
+| Core: sensed current against linear current / 200, 0.5 and 2 mA (extracted) | 10 % | 2.41 % | 1.14 % | 4.62 % | met, SIGNOFF PASS for `signoff/core.toml` |
 
 The comparator's decision nodes carry 40 fF each, so that the switching decks run at a 0.5 ns step cap with ngspice's default tolerances (design notes 1.44). The capacitors slowed the comparator, so the switching frequency at 10 mA fell from 7.06 to 5.83 MHz at tt and the ripple rose from 18.1 to 20.6 mV at tt and from 27.8 to 31.2 mV at ff_hot.
 
@@ -98,23 +98,25 @@ Every switching deck caps its step at 0.5 ns and runs at ngspice's default `chgt
 | ss_cold | 14,291 | 4,379 | 0.31 |
 | ff_hot | 22,588 | 5,867 | 0.26 |
 
-Switching plateaus last 3.5 us, the servo's settling after a load step (at most 3.43 us in `make servo`), plus their window (design notes 1.45). The table below gives the CPU time of each bench in the rehearsal of 3404e64, all runs together and the range of one run, from ngspice's own analysis time. One ngspice run uses one thread.
+Switching plateaus last 3.5 us, the servo's settling after a load step (at most 3.43 us in `make servo`), plus their window (design notes 1.45). The table below gives the CPU time of each bench in the rehearsal of 70d1a72, all runs together and the range of one run, from ngspice's own analysis time. One ngspice run uses one thread.
 
 | Bench | Simulated time | Runs | CPU, all runs | CPU, one run |
 |---|---|---|---|---|
-| regulation | 20 us | 14 | 5,019 s | 273 to 431 s |
-| ripple | 9 us | 11 | 2,137 s | 160 to 231 s |
-| startup | 14 us, with the sequencer | 3 | 1,100 s | 284 to 436 s |
-| efficiency | 9 us, with the sequencer | 3 | 780 s | 249 to 267 s |
-| power_stage_loads | 4 cases | 4 | 484 s | 114 to 126 s |
-| profile | 32.5 us | 1 | 476 s | |
-| step | 11 us | 3 | 368 s | 98 to 141 s |
-| loop, psrr | AC after a 12 us settle | 12 | 255 s | 19 to 24 s |
-| comparator_trip, conveyor_gain, level_shifter_levels, quiescent | | 10 | 138 s | 6 to 26 s |
+| regulation | 20 us | 14 | 5,752 s | 320 to 486 s |
+| ripple | 9 us | 11 | 2,814 s | 204 to 311 s |
+| model | block decks and a 9 us ripple run | 3 | 1,283 s | 396 to 445 s |
+| startup | 13.5 us, with the sequencer | 3 | 1,228 s | 321 to 478 s |
+| efficiency | 8.5 us, with the sequencer | 3 | 1,064 s | 338 to 364 s |
+| profile | 32.5 us | 1 | 568 s | |
+| step | 11 us | 3 | 561 s | 152 to 211 s |
+| power_stage_loads | 4 cases | 4 | 475 s | 108 to 130 s |
+| loop, psrr | AC after a 12 us settle | 12 | 320 s | 22 to 30 s |
+| comparator_trip, conveyor_gain, level_shifter_levels, quiescent | | 10 | 167 s | 7 to 30 s |
 | AC and operating-point block benches | | 84 | not recorded, a second or two each | |
 | flow | RTL to routed GDS | 1 | 77 s (70 s wall, two threads) | |
+| faults | four planted faults | 4 | 48 s of wall time (18 s core, 30 s hybrid) | |
 
-The transistor rows took about 10,800 CPU seconds of ngspice in all, against the 8,000 seconds that the plan's budget gives them. The regulation bench alone takes 5,000 seconds: 14 runs of 20 us, whose 9 us no-load plateau keeps its length and still pays the 0.5 ns cap (about 2,000 points a microsecond). The arithmetic per bench, with about 8 CPU seconds per idle microsecond and 24 to 29 per switching microsecond: regulation 14 runs x (9 us idle x 8 + 11 us switching x 24) = about 4,700 s (5,019 s measured); ripple 11 x (3 us x 8 + 6 us x 24) = about 1,850 s (2,137 s measured); startup 3 x 14 us x 26 with the sequencer = about 1,100 s; efficiency 3 x 9 us x 29 = about 780 s.
+The transistor rows and the core took about 12,900 CPU seconds of ngspice in this rehearsal (10,800 in that of 3404e64), against the 8,000 seconds that the plan's budget gives them, and the whole `.ci/run` 11,561 to 14,589 seconds against 12,000. The regulation bench alone takes 5,000 to 5,800 seconds: 14 runs of 20 us, whose 9 us no-load plateau keeps its length and still pays the 0.5 ns cap (about 2,000 points a microsecond). The arithmetic per bench, with about 8 CPU seconds per idle microsecond and 24 to 29 per switching microsecond (the rehearsal of 3404e64): regulation 14 runs x (9 us idle x 8 + 11 us switching x 24) = about 4,700 s; ripple 11 x (3 us x 8 + 6 us x 24) = about 1,850 s; startup 3 x 13.5 us x 26 with the sequencer = about 1,050 s; efficiency 3 x 8.5 us x 29 = about 740 s; the model bench 3 x about 400 s.
 
 ### 1.2 Block figures
 
