@@ -8,6 +8,7 @@
 # in build/plots, and draws the plots into doc/. A missing input stops it.
 
 import csv
+import subprocess
 import sys
 import tomllib
 from collections import defaultdict
@@ -263,10 +264,19 @@ MODES = """| Mode | Condition | Behaviour |
 | Hold entry | release taken low while switching | the switch opens, the zero-current detector releases the low-side switch, and the linear stage takes the load |"""
 
 
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit("datasheet.py: git could not name the commit of this tree")
+    return result.stdout.strip()
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: datasheet.py OUT.md")
     out = ROOT / sys.argv[1]
+    head = commit()
     open_rows = pending()
     sweep = model_sweep()
     values = values_of("hybrid")
@@ -306,7 +316,7 @@ The table below gives the operating modes.
 
 ## 4 Electrical characteristics
 
-The figures below come from the last `signoff run signoff/hybrid.toml` (`build/signoff/hybrid/spec/values.csv`). Each is the worst value at its corner over the row's conditions and samples: tt is 1.8 V and 27 C, ss_cold 1.6 V and -20 C with worst-case passives, ff_hot 2.0 V and 85 C with best-case passives. Rows at a fixed input are run at that input at every corner. The source column says whether a figure comes from the schematic, the extracted core or the model.
+The figures below come from the last `signoff run signoff/hybrid.toml` in this tree, at commit {head} (`build/signoff/hybrid/spec/values.csv`). Each is the worst value at its corner over the row's conditions and samples: tt is 1.8 V and 27 C, ss_cold 1.6 V and -20 C with worst-case passives, ff_hot 2.0 V and 85 C with best-case passives. Rows at a fixed input are run at that input at every corner. The source column says whether a figure comes from the schematic, the extracted layout or the model. Every whole-circuit bench simulates the extracted core with the other blocks as schematics, which `signoff` reports as the schematic.
 
 {characteristics("hybrid", "hybrid", open_rows)}
 
@@ -316,7 +326,7 @@ The drawn core is judged on its own in `signoff/core.toml`, from its extraction.
 
 ## 5 Loop model
 
-The real-number model of the loop (`model/`) runs with the thresholds, gains, delays, resistances and losses that the model bench measures on the blocks at each corner, with the corner's own input. It gives the efficiency against load below (`make model`, `build/model/efficiency.csv`). The transistors' efficiency at 15 mA and 1.8 V is plotted at each corner for comparison.
+The real-number model of the loop (`model/`) runs with the thresholds, gains, delays, resistances and losses that the model bench measures on the blocks at each corner, with the corner's own input. It gives the efficiency against load below (`make model` at commit {head}, `build/model/efficiency.csv`). The transistors' efficiency at 15 mA and 1.8 V is plotted at each corner for comparison.
 
 ![Efficiency against load](efficiency.png)
 
@@ -326,7 +336,7 @@ The model's figures at 15 mA are given in the next table.
 
 ## 6 Typical waveforms
 
-The waveforms below come from `make datasheet`'s own runs of the bench stimuli at tt with the extracted core (`doc/plots/plots.toml`). The output ripple and inductor current at 10 mA are shown first.
+The waveforms below come from `make datasheet`'s own runs of the bench stimuli at tt with the extracted core (`doc/plots/plots.toml`), at commit {head}. The output ripple and inductor current at 10 mA are shown first.
 
 ![Ripple at 10 mA](ripple.png)
 

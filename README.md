@@ -118,6 +118,20 @@ Switching plateaus last 3.5 us, the servo's settling after a load step (at most 
 
 The transistor rows and the core took about 12,900 CPU seconds of ngspice in this rehearsal (10,800 in that of 3404e64), against the 8,000 seconds that the plan's budget gives them, and the whole `.ci/run` 11,561 to 14,589 seconds against 12,000. The regulation bench alone takes 5,000 to 5,800 seconds: 14 runs of 20 us, whose 9 us no-load plateau keeps its length and still pays the 0.5 ns cap (about 2,000 points a microsecond). The arithmetic per bench, with about 8 CPU seconds per idle microsecond and 24 to 29 per switching microsecond (the rehearsal of 3404e64): regulation 14 runs x (9 us idle x 8 + 11 us switching x 24) = about 4,700 s; ripple 11 x (3 us x 8 + 6 us x 24) = about 1,850 s; startup 3 x 13.5 us x 26 with the sequencer = about 1,050 s; efficiency 3 x 8.5 us x 29 = about 740 s; the model bench 3 x about 400 s.
 
+### 1.3 Loop model
+
+The real-number SystemVerilog model of the loop (`model/`) runs in Icarus with the figures that the `model` bench measures on the blocks at each corner: the comparator's trips and delays, the conveyor's delay, the replica and conveyor gain, the linear stage's conductance at 5 MHz and standing current on the extracted core, the switches' resistances, delays and dead times, the zero-current detector, an equivalent gate charge and the bias current (design notes 1.46). `make model` at commit 70d1a72 gave the figures below, at each corner's own input; the efficiency against load is plotted in the datasheet.
+
+| Corner | fsw at 10 mA | Ripple at 10 mA | Efficiency at 15 mA | 1 ms sequence: worst mean error, ripple, undershoot | CPU of the sequence |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 5.96 MHz | 20.6 mV | 77.1 % | -2.96, 31.8, 22.8 mV | 29.2 s |
+| ss_cold, 1.6 V | 4.35 MHz | 14.9 mV | 79.1 % | -2.75, 25.6, 18.6 mV | 26.4 s |
+| ff_hot, 2.0 V | 7.11 MHz | 30.8 mV | 75.6 % | -4.62, 43.5, 31.3 mV | 27.9 s |
+
+The sequences step the load between 0 and 15 mA with 1 us edges (seed 1, 71 plateaus). Their worst ripple, 43.5 mV at ff_hot, comes from plateaus near 3 mA, where the switch runs in bursts near the comparator's thresholds; the specification's ripple row is at 10 mA, where the model gives 30.8 mV and the transistors 31.2 mV.
+
+The datasheet, `doc/datasheet.md`, is written by `make datasheet` from the rehearsal of 70d1a72, `make model` and its own waveform runs at that commit.
+
 ### 1.2 Block figures
 
 The block benches give the figures below at tt, each from the named bench.
