@@ -35,7 +35,7 @@ The macro's ports are listed in the table below.
 
 ## 1 Results
 
-The figures below come from one rehearsal of `.ci/run` in a clean clone of commit 70d1a72 on this 8-core machine, which ran `signoff run` on both configurations: SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hybrid.toml`, whose only failures are on the pending list, `signoff/pending`, and whose four planted faults were all caught. The whole `.ci/run` took 33 minutes of wall time and 14,589 CPU seconds (`/usr/bin/time`); the rehearsal of commit aa889bc an hour earlier, with the same benches, took 26.5 minutes and 11,561 CPU seconds, and its per-run ngspice times were 15 to 35 % lower throughout, so the machine's speed varies by that much between runs. Whole-circuit rows simulate the drawn core from its extraction (Magic, capacitance only, fingers merged) with the other blocks as schematics with the kit's junction areas and estimated wire loads, which `signoff` reports as "on the schematic"; block rows are schematics. The figures equal those of the rehearsal of 3404e64 to the last digit, except for the model's rows, which that commit did not have.
+The figures below come from one rehearsal of `.ci/run` in a clean clone of commit 70d1a72 on this 8-core machine, which ran `signoff run` on both configurations: SIGNOFF PASS for `signoff/core.toml` and SIGNOFF OPEN for `signoff/hybrid.toml`, whose only failures are on the pending list, `signoff/pending`, and whose four planted faults were all caught. The whole `.ci/run` took 33 minutes of wall time and 14,589 CPU seconds (`/usr/bin/time`); the rehearsal of commit aa889bc an hour earlier, with the same benches, took 26.5 minutes and 11,561 CPU seconds, and its per-run ngspice times were 15 to 35 % lower throughout, so the machine's speed varies by that much between runs. A last rehearsal, of commit 7de22ad (which changes only documents, the datasheet generator and the pending list's datasheet key after 70d1a72), ended the same way in 26.4 minutes and 11,468 CPU seconds. Whole-circuit rows simulate the drawn core from its extraction (Magic, capacitance only, fingers merged) with the other blocks as schematics with the kit's junction areas and estimated wire loads, which `signoff` reports as "on the schematic"; block rows are schematics. The figures equal those of the rehearsal of 3404e64 to the last digit, except for the model's rows, which that commit did not have.
 
 The table below gives the specification's rows and the main function, stability and start-up rows.
 
