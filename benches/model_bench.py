@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from settled_ac import ROOT, assemble, power_up  # noqa: E402
+from settled_ac import ROOT, assemble, ngspice, power_up  # noqa: E402
 
 FIGURE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 MODEL_TB = ROOT / "build" / "model" / "loop_tb.vvp"
@@ -125,9 +125,7 @@ def simulate(tag, deck, override, wanted, workdir, header, netlist):
         text = settled(tag, text, workdir)
     run = workdir / f"{tag}.sp"
     run.write_text(text)
-    result = subprocess.run(["ngspice", "-b", run.name], cwd=workdir,
-                            capture_output=True, text=True)
-    (workdir / f"{tag}.log").write_text(result.stdout + result.stderr)
+    result = ngspice(run, workdir)
     if result.returncode != 0:
         sys.stderr.write(result.stdout[-1500:] + result.stderr[-1500:])
         fail(f"ngspice failed on {deck} (exit {result.returncode})")
