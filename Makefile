@@ -148,12 +148,13 @@ CROSSINGS = "benches/crossings.toml $(CROSS_BENCHES) --corner ss_cold --at temp=
 crossings: tools rtl $(CORE_NET)
 	$(SIGNOFF) validate benches/crossings.toml
 	$(SIGNOFF) validate benches/crossings_core.toml
-	@missed=0; \
+	@runs=0; missed=0; \
 	for crossing in $(CROSSINGS); do \
+	    runs=$$((runs + 1)); \
 	    echo "$(SIGNOFF) sim $$crossing --samples 0 -j 2"; \
 	    $(SIGNOFF) sim $$crossing --samples 0 -j 2 || missed=$$((missed + 1)); \
 	done; \
-	echo "crossings: $$missed of 10 runs missed a row or failed"; \
+	echo "crossings: $$missed of $$runs runs missed a row or failed"; \
 	test $$missed -eq 0
 
 # ------------------------------------------------------------------------------

@@ -133,18 +133,27 @@ def simulate(tag, deck, override, wanted, workdir, header, netlist):
         if "timestep too small" in line.lower() or "simulation(s) aborted" in line:
             fail(f"ngspice stopped early on {deck}: {line.strip()}")
     figures = figures_of(result.stdout)
-    values = {}
-    if tag == "comparator":
-        values = checked(figures, TRIPS, deck)
-        band = values["trip_rise_ua"] - values["trip_fall_ua"]
-        print(f"cmp_band_ua = {band:.4g}")
-        if band < BAND_MIN_UA:
-            print(f"model_bench.py: the comparator's band of {band:.3g} uA is below the "
-                  f"{BAND_MIN_UA:g} uA that the model needs, so the model is not run")
-            sys.exit(0)
+    gate = GATES.get(tag)
+    values = gate(figures, deck) if gate else {}
     values.update(checked(figures, wanted, deck))
     print(f"{tag}: " + ", ".join(f"{k}={v:.4g}" for k, v in values.items()))
     return values
+
+
+def comparator_band(figures, deck):
+    """The trips, or the band alone and a stop when it is too narrow."""
+    trips = checked(figures, TRIPS, deck)
+    band = trips["trip_rise_ua"] - trips["trip_fall_ua"]
+    print(f"cmp_band_ua = {band:.4g}")
+    if band < BAND_MIN_UA:
+        print(f"model_bench.py: the comparator's band of {band:.3g} uA is below the "
+              f"{BAND_MIN_UA:g} uA that the model needs, so the model is not run")
+        sys.exit(0)
+    return trips
+
+
+# checks on a deck's figures ahead of its ranges
+GATES = {"comparator": comparator_band}
 
 
 def settled(tag, text, workdir):
