@@ -38,16 +38,22 @@ XMAM  an     ar     sa     vin  sg13_hv_pmos w=20u  l=2u
 XMAN  an     an     gnd    gnd  sg13_hv_nmos w=15u  l=1u    ng=3
 XMAO  an     nb     gnd    gnd  sg13_hv_nmos w=3u   l=1u           $ 7.5 uA off the top, trims the no-load current
 
-* cascodes, XMC2 also returns the pass-gate coupling current
-XMC1  top1   vcn    fold1  gnd  sg13_hv_nmos w=160u l=0.45u ng=16   $ matched to XMC2, so both folding nodes sit alike
-XMC2  gate_p vcn    comp_p gnd  sg13_hv_nmos w=160u l=0.45u ng=16   $ wide, for a low source impedance
+* cascodes, XMC2 also returns the pass-gate coupling current. Its source
+* impedance and the 30 pF coupling capacitor set a pole just below the pass
+* inner loop's crossover at 15 mA, so it is 640 um wide.
+XMC1  top1   vcn    fold1  gnd  sg13_hv_nmos w=640u l=0.45u ng=64   $ matched to XMC2, so both folding nodes sit alike
+XMC2  gate_p vcn    comp_p gnd  sg13_hv_nmos w=640u l=0.45u ng=64
 
 * cascode bias. XCVN holds vcn, because the coupling current otherwise drags
 * it through the gate-source capacitance and the common-gate sources follow a
 * quarter of the output swing.
 XMCB  vcn    pb     vin    vin  sg13_hv_pmos w=4u   l=1u
-XMCD  vcn    vcn    gnd    gnd  sg13_hv_nmos w=1.5u l=4u
+XMCD  vcs    vcn    gnd    gnd  sg13_hv_nmos w=1.7u l=4u           $ 1.7 um keeps the wide XMC1 saturated at ss, 85 C
 XCVN  vcn    gnd    cap_cmim w=45u  l=45u                     $ 3 pF
+
+* cascode line of the sink coupling, set below vcn by XMCD's current in XRCS
+XRCS  vcn    vcs    gnd    rppd w=0.5u l=63u                  $ 33 kohm, 0.15 to 0.18 V
+XCVS  vcs    gnd    cap_cmim w=26u  l=26u                     $ 1 pF
 
 * load mirror
 XMP1  top1   top1   vin    vin  sg13_hv_pmos w=400u l=2u    ng=16
@@ -57,16 +63,21 @@ XMP2  gate_p top1   vin    vin  sg13_hv_pmos w=400u l=2u    ng=16
 * Sink-gate coupling
 * ------------------------------------------------------------------------------
 
-XMNB  comp_n nb     gnd    gnd  sg13_hv_nmos w=12u  l=1u    ng=3    $ 30 uA
-XMCN  gate_n vcn    comp_n gnd  sg13_hv_nmos w=12u  l=0.45u ng=3
+* The sink gate sits as low as 0.50 V at 15 mA (ff, 85 C), which must hold
+* both saturation voltages of XMCN and XMNB. XMNB therefore runs from its own
+* diode at a quarter of nb's density, XMCN is wide and its gate sits on vcs.
+XMLS  nl     pb     vin    vin  sg13_hv_pmos w=4u   l=1u             $ 5 uA
+XMLD  nl     nl     gnd    gnd  sg13_hv_nmos w=8u   l=1u    ng=2
+XMNB  comp_n nl     gnd    gnd  sg13_hv_nmos w=48u  l=1u    ng=12   $ 30 uA
+XMCN  gate_n vcs    comp_n gnd  sg13_hv_nmos w=48u  l=0.45u ng=12
 XMNT  gate_n pn     vin    vin  sg13_hv_pmos w=46.5u l=2u   ng=3    $ 3% short of the bottom
 
-* top current copied from a quarter of the bottom at the same drain voltage.
+* top current copied from a third of the bottom at the same drain voltage.
 * The top is kept a little short, so the residue is drawn out of the servo's
 * diode through XRN, where the servo can make it up. A residue of 1.5 uA
 * into the diode held the sink at 4 mA.
-XMNC  nc     nb     gnd    gnd  sg13_hv_nmos w=4u   l=1u
-XMNK  pn     vcn    nc     gnd  sg13_hv_nmos w=4u   l=0.45u
+XMNC  nc     nl     gnd    gnd  sg13_hv_nmos w=16u  l=1u    ng=4
+XMNK  pn     vcs    nc     gnd  sg13_hv_nmos w=16u  l=0.45u ng=4
 XMND  pn     pn     vin    vin  sg13_hv_pmos w=16u  l=2u
 
 * ------------------------------------------------------------------------------
