@@ -22,8 +22,8 @@ XM2   comp_p ref    tail   vin  sg13_hv_pmos w=240u l=1u    ng=12
 * folding sinks, a fixed part and a part that follows the standing current
 XMB1  fold1  nb     gnd    gnd  sg13_hv_nmos w=20u  l=1u    ng=10   $ 50 uA
 XMB2  comp_p nb     gnd    gnd  sg13_hv_nmos w=20u  l=1u    ng=10
-XMB1X fold1  an     gnd    gnd  sg13_hv_nmos w=150u l=1u    ng=15   $ strong inversion, so the pair matches
-XMB2X comp_p an     gnd    gnd  sg13_hv_nmos w=150u l=1u    ng=15
+XMB1X fold1  an     gnd    gnd  sg13_hv_nmos w=300u l=2u    ng=30   $ strong inversion and 2 um long, so the pair matches
+XMB2X comp_p an     gnd    gnd  sg13_hv_nmos w=300u l=2u    ng=30
 
 * adaptive folding bias, 10 (I_q / 43 - 7.5 uA) from a sink replica on the
 * filtered servo node, copied into a long diode. Folding sinks gated from
@@ -35,7 +35,7 @@ XMAR  ar     xf     gnd    gnd  sg13_hv_nmos w=70u  l=0.45u ng=14
 XMAL  sa     pb     vin    vin  sg13_hv_pmos w=64u  l=1u    ng=8    $ 80 uA, caps the folding current at power-up
 XMAD  ar     ar     sa     vin  sg13_hv_pmos w=20u  l=2u
 XMAM  an     ar     sa     vin  sg13_hv_pmos w=20u  l=2u
-XMAN  an     an     gnd    gnd  sg13_hv_nmos w=15u  l=1u    ng=3
+XMAN  an     an     gnd    gnd  sg13_hv_nmos w=30u  l=2u    ng=3
 XMAO  an     nb     gnd    gnd  sg13_hv_nmos w=3u   l=1u           $ 7.5 uA off the top, trims the no-load current
 
 * cascodes, XMC2 also returns the pass-gate coupling current. Its source
@@ -66,9 +66,9 @@ XMP2  gate_p top1   vin    vin  sg13_hv_pmos w=400u l=2u    ng=16
 * The sink gate sits as low as 0.50 V at 15 mA (ff, 85 C), which must hold
 * both saturation voltages of XMCN and XMNB. XMNB therefore runs from its own
 * diode at a quarter of nb's density, XMCN is wide and its gate sits on vcs.
-XMLS  nl     pb     vin    vin  sg13_hv_pmos w=4u   l=1u             $ 5 uA
-XMLD  nl     nl     gnd    gnd  sg13_hv_nmos w=8u   l=1u    ng=2
-XMNB  comp_n nl     gnd    gnd  sg13_hv_nmos w=48u  l=1u    ng=12   $ 30 uA
+XMLS  nl     pb     vin    vin  sg13_hv_pmos w=2u   l=1u             $ 2.6 uA
+XMLD  nl     nl     gnd    gnd  sg13_hv_nmos w=4.5u l=1u
+XMNB  comp_n nl     gnd    gnd  sg13_hv_nmos w=48u  l=1u    ng=12   $ 26 uA, as it ran from nb
 XMCN  gate_n vcs    comp_n gnd  sg13_hv_nmos w=48u  l=0.45u ng=12
 XMNT  gate_n pn     vin    vin  sg13_hv_pmos w=46.5u l=2u   ng=3    $ 3% short of the bottom
 
