@@ -299,6 +299,59 @@ Earlier scratch runs on a branch that did not land gave the bench's supply node 
 
 Attempts 11 to 13 only show that a changed step history passes this one case. The 100 ps cap of 1.39 is the one that keeps the decision pair's Jacobian regular by construction, so it is committed in the efficiency, step, ripple and start-up decks. With it, scratch runs at ss_cold give 75.34 % efficiency with an inductor share of 90.5 % (efficiency deck), 9.6 mV of undershoot (step deck, 752 s) and 14.1 mV of ripple (ripple deck, 929 s).
 
+### 2.6 Crossing misses of the amplifier
+
+The crossing runs of section 3 missed two project rows that the sign-off corners met, `amplifier_headroom` and `inner_loop_pass_margin`. Both lie in the amplifier's common-gate devices.
+
+The sink gate is lowest at 15 mA with ff devices at 85 C, 0.50 V, and it must hold the saturation voltages of XMCN (0.18 V) and of XMNB, the current sink under it (0.22 V), each with the row's 50 mV. That left nothing, and vcn placed comp_n at 0.36 V, so XMCN sat 35.5 mV below saturation at ff_wcs and 25.7 mV below at ff, 85 C and 1.6 V. The sign-off corner ff_hot reads the same -35.5 mV (`signoff sim signoff/hybrid.toml ota_headroom --corner ff_hot --samples 0 -j 1` at commit 323b3e1), but the row ran at ss_cold alone. Scratch operating points of the same deck put XMCN 56 mV below saturation at 2 mA, the linear current while the switch runs, and 125 mV below at no load.
+
+The pass inner loop crosses over at 40 to 50 MHz at 15 mA. XMC2 carries 280 uA there, and its source impedance (274 ohm at ff_wcs) with the 30 pF coupling capacitor places a pole near 19 MHz, below the crossover. The wcs passives enlarge the capacitor, so ff_wcs and ss_cold read lowest.
+
+Each attempt below was run with `signoff sim` of `ota_headroom`, `inner_loop_pass` and `ota_coupling` at the three sign-off corners and at the five crossings of `make crossings` (`--samples 0 -j 1`), attempts 1 to 3 on a scratch copy of the tree with the attempt's amplifier or coupling, attempt 4 on commit a5cfa6b. The table gives the least figure of each row over the eight cases.
+
+| Attempt | Change from commit 323b3e1 | Least headroom at 15 mA | Least pass inner-loop margin | Least k_pass |
+|---|---|---|---|---|
+| 1 | XMCN 48 um, its gate and XMNK's on a line below vcn (65 um of rppd in XMCD's drain), XMNB on nb | 41.9 mV (ff_hot, XMCN), 48.5 mV (ss, 85 C, XMNB) | 43.9 deg (ff_wcs) | 1.738 (ff, 1.6 V) |
+| 2 | XMC1 and XMC2 320 um | -35.5 mV (ff_hot) | 47.3 deg (ff_wcs) | 1.756 (ff, 1.6 V) |
+| 3 | Pass coupling capacitor 27 pF | -35.5 mV (ff_hot) | 47.4 deg (ff_wcs) | 1.631 (ff, 1.6 V) |
+| 4 | Attempt 1 with XMNB and XMNC on their own diode (XMLS, XMLD) at a quarter of their former density, the line 63 um (33 kohm) with 1 pF, XMCD 1.7 um, XMC1 and XMC2 640 um, and XMB1X, XMB2X and XMAN 2 um long | 67.5 mV (ff_hot, XMCN) | 50.3 deg (ff_wcs) | 1.708 (ff, 1.6 V) |
+
+Attempt 1 shows that a shift of comp_n alone cannot serve both ends. With ff devices at 85 C, comp_n must stay below 0.31 V for XMCN, while with ss devices at 85 C it must stay above 0.28 V for XMNB, and the drop in the resistor moves both alike. Without a capacitor on the line the wide XMCN also cut the pass inner loop to 43.9 degrees. Attempts 2 and 3 each gain about 2.6 degrees, and attempt 3 costs 7 % of k_pass, which the ripple row rests on.
+
+Attempt 4 was committed. Its own diode gives XMNB a saturation voltage of 0.16 V at ff and 85 C instead of 0.22 V, and XMLS and XMLD set it at 26 uA, as it ran from nb. The drop across XRCS is 0.15 to 0.18 V over the corners. XMCD at 1.7 um lowers vcn by 30 to 36 mV, so that the 640 um XMC1 keeps 80 mV at ss and 85 C. With the headroom change but without the 1 pF, scratch copies of the `inner_loop_pass` deck gave 48.4, 49.4 and 50.2 degrees at ff_wcs for cascodes of 480, 640 and 800 um, and 800 um left XMC1 75 mV at ss and 85 C. The 1 pF on the line adds 1.0 to 1.6 degrees. The wider XMCN raised k_sink at ff_hot from 1.63 to 2.19, because its source impedance with the 12 pF capacitor had put a pole near 4 MHz, inside the band of the coupling rows.
+
+A first cut of attempt 4 with XMNB at 30 uA read 528.8 uA in the quiescent bench at tt, since the larger residue into the servo's diode raised the adaptive folding current. At 26 uA, with the folding sinks still 1 um long, the bench read 516.1 uA and the offset row 10.29 mV against 6.95 mV before. Forty seeds of scratch copies of the `linear_offset` deck gave a sigma of 9.54 mV before and 9.81 mV after, and a threshold shift of one sigma in each device in turn gave 8.52 and 8.49 mV summed in squares. The circuit's spread had therefore not changed. Every device after the new ones in the netlist draws a different sample, and the eight fixed seeds had read low before. XMB1X and XMB2X carried 6.7 mV of the 8.5 mV. At 2 um long they bring the forty seeds to 6.96 mV and the row to 5.80 mV (`signoff sim signoff/hybrid.toml linear_offset --corner tt --samples 8 -j 1` at commit a5cfa6b).
+
+The block figures before and after are given in the table below, each cell as 323b3e1 / a5cfa6b. They come from `signoff sim signoff/hybrid.toml` at the sign-off corners and `signoff sim benches/crossings.toml` at each crossing of `make crossings`, with the benches `ota_headroom`, `inner_loop_pass`, `inner_loop_sink`, `linear_loop`, `linear_offset`, `ota_coupling`, `ota_pole` and `class_ab_gout` and `--samples 0 -j 1`.
+
+| Figure | tt | ss_cold | ff_hot | ss, 85 C, 1.6 V | ff, -20 C, 2.0 V | ff, 85 C, 1.6 V | ff_wcs | ss_bcs |
+|---|---|---|---|---|---|---|---|---|
+| Headroom at 15 mA (mV) | 128.8 / 106.0 | 97.5 / 81.8 | -35.5 / 67.5 | 99.9 / 79.5 | 99.7 / 126.5 | -25.7 / 75.6 | -35.5 / 93.7 | 97.6 / 97.6 |
+| Pass inner loop, least (deg) | 46.4 / 52.5 | 45.2 / 51.6 | 48.5 / 54.1 | 45.4 / 50.9 | 48.1 / 54.6 | 50.3 / 55.8 | 44.7 / 50.3 | 49.0 / 55.4 |
+| Sink inner loop, least (deg) | 78.3 / 80.7 | 99.0 / 99.9 | 180 / 104.4 | 88.3 / 82.5 | 85.5 / 88.6 | 125.8 / 89.6 | 180 / 93.1 | 99.1 / 100.3 |
+| Regulator alone, least phase margin (deg) | 62.3 / 64.0 | 64.0 / 66.3 | 69.4 / 61.9 | 62.8 / 64.8 | 62.1 / 63.2 | 66.6 / 61.3 | 71.3 / 64.1 | 61.7 / 63.1 |
+| Regulator alone, least gain margin (dB) | 22.0 / 23.9 | 23.9 / 26.9 | 19.8 / 23.5 | 23.0 / 24.8 | 21.5 / 23.4 | 21.2 / 24.2 | 19.3 / 23.2 | 24.1 / 26.9 |
+| k_pass | 1.987 / 1.922 | 2.182 / 2.110 | 1.787 / 1.733 | 2.193 / 2.135 | 1.773 / 1.712 | 1.761 / 1.708 | 2.117 / 2.058 | 1.836 / 1.776 |
+| k_sink | 2.018 / 2.464 | 2.162 / 2.666 | 1.634 / 2.191 | 1.982 / 2.484 | 1.971 / 2.352 | 1.636 / 2.150 | 1.756 / 2.448 | 1.983 / 2.355 |
+| Output error at 1 mA, no mismatch (mV) | 3.39 / 3.18 | 3.36 / 3.16 | 3.72 / 3.66 | 4.54 / 4.02 | 2.69 / 2.63 | 4.24 / 4.07 | 4.19 / 4.11 | 2.85 / 2.69 |
+| Linear-stage conductance at 5 MHz, 10 mA (mS) | 279.5 / 289.6 | 331.2 / 346.1 | 223.3 / 234.0 | 270.9 / 283.0 | 273.4 / 281.4 | 226.6 / 237.6 | 259.2 / 273.4 | 286.0 / 295.3 |
+| `ota_pole` (kHz) | 0.717 / 0.694 | 1.712 / 1.634 | 0.134 / 0.133 | 0.977 / 0.879 | 0.121 / 0.120 | 0.162 / 0.450 | 0.113 / 0.112 | 1.854 / 1.770 |
+
+The standing currents of `class_ab_gout` moved by 1 uA at most. The `ota_pole` figure at ff, 85 C and 1.6 V moved because its 10 Hz gain fell from 60.8 to 51.5 dB. That gain reaches the pass gate through the open output, the sink gate and the servo, and XMCN now sits 12 mV below saturation there at no load instead of 107 mV. The gain at 10 kHz is 24.2 and 23.9 dB (scratch copies of the deck). The regulator alone at ff_hot and 2 mA lost 7.5 degrees and keeps 61.9.
+
+The whole-circuit benches that hold the amplifier gave the figures below at the sign-off corners (`signoff sim signoff/hybrid.toml loop`, `psrr` and `quiescent` with `--corner tt,ss_cold,ff_hot --samples 0 -j 1`), each cell as 323b3e1 / a5cfa6b.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Loop phase margin, least of 0, 2 and 15 mA (deg) | 68.8 / 70.4 | 70.4 / 72.6 | 75.8 / 68.5 |
+| Loop gain margin, least (dB) | 19.3 / 21.5 | 22.0 / 25.2 | 17.6 / 21.0 |
+| Supply rejection at 100 kHz (dB) | 33.4 / 36.5 | 33.6 / 37.0 | 32.2 / 35.1 |
+| Quiescent current (uA) | 503.9 / 517.7 | 598.2 / 604.4 | 445.4 / 462.1 |
+
+The quiescent bench averages from 5 to 10 us, and the power-up now ends later inside that window. Scratch copies of the deck run to 20 us settle at 495.5 and 500.6 uA at tt and at 558.8 and 569.4 uA at ss_cold, so the settled cost is 5 to 11 uA. The row holds tt only, and the ss_cold reading of 604.4 uA lies above 600 uA. The whole circuit at tt gives 14.26 mV of undershoot (`signoff sim signoff/hybrid.toml step --corner tt --samples 0 -j 1`) and 20.38 mV of ripple at 5.77 MHz (`ripple`, the same options), against 14.0 mV and 20.6 mV at 5.83 MHz in the rehearsal of 70d1a72.
+
+XMCN still leaves saturation at no load with ff devices at 85 C, 32 mV below it at ff_hot in scratch operating points, because the sink gate falls to 0.40 V there. At 2 mA it keeps 46 mV. The row holds 15 mA and now runs at every sign-off corner, since ff_hot reads least. The headroom bench does not read XMNC or XMNK, for which scratch operating points give at least 80 mV (XMNC at ss_cold) and 265 mV.
+
 ## 3 Crossing runs
 
 Every block's shortest bench was run once at the crossings of the specification's ranges by `make crossings`, end to end on the design of commit 375f772 (ten `signoff sim` runs, two threads each; its corners ff_wcs and ss_bcs are in `benches/crossings.toml`). The target ran every crossing and ended with "5 of 10 runs missed a row or failed". The table gives the main figures.
@@ -312,16 +365,13 @@ Every block's shortest bench was run once at the crossings of the specification'
 | conveyor | `conveyor_gain` | gain 0.973, tracking 1.46 ns | 1.030, 1.24 ns | 0.991, 1.17 ns | 1.039, 1.50 ns | 0.967, 1.32 ns | pass |
 | class_ab | `class_ab_gout`, standing current at 1.25 mA | 0.968 mA | 0.735 | 0.928 | 0.775 | 0.994 | misses 1.0 to 1.2 mA everywhere (2.3) |
 | coupling, ota | `ota_coupling`, k_pass and k_sink | 2.19 and 1.98 | 1.77 and 1.97 | 1.76 and 1.64 | 2.12 and 1.76 | 1.84 and 1.98 | pass |
-| ota | `ota_headroom` | 99.9 mV | 99.7 mV | -25.7 mV | -35.5 mV | 97.6 mV | misses 50 mV at ff with 1.6 V and with wcs passives |
-| class_ab | `inner_loop_pass`, worst margin | 45.4 deg | 48.1 | 50.3 | 44.7 | 49.0 | misses 45 deg at ff_wcs and 15 mA |
+| ota | `ota_headroom` | 79.5 mV | 126.5 mV | 75.6 mV | 93.7 mV | 97.6 mV | pass on a5cfa6b (2.6) |
+| class_ab | `inner_loop_pass`, worst margin | 50.9 deg | 54.6 | 55.8 | 50.3 | 55.4 | pass on a5cfa6b (2.6) |
 | class_ab | `inner_loop_sink`, worst margin | 88.3 deg | 85.5 | 125.8 | 180 | 99.1 | pass (180 means no crossover) |
 | ota, class_ab | `linear_loop`, worst margin | 62.8 deg, 23.0 dB | 62.1 deg, 21.5 dB | 66.6 deg, 21.2 dB | 71.3 deg, 19.3 dB | 61.7 deg, 24.0 dB | pass |
 | sense core | `sense`, ratio error | 1.61 % | 6.29 % | 1.08 % | 4.62 % | 1.14 % | pass |
 
-Three cases miss a row that the sign-off corners meet, and stay listed in `signoff/pending` under the key `crossings`:
-- The amplifier's headroom at 15 mA is -25.7 mV at ff, 85 C and 1.6 V, and -35.5 mV at ff, 85 C, 2.0 V with wcs passives. The row holds the ss_cold case, where the amplifier has 97.5 mV. A device of the amplifier leaves saturation at these crossings, while the whole circuit still regulates at ff_hot with 1.6 V (4.77 mV of mean error in the rehearsal of 3404e64).
-- The pass inner loop has 44.7 degrees at ff_wcs and 15 mA against 45, as in the earlier crossing run.
-No attempt at them was made in this round.
+On commit 375f772 two rows that the sign-off corners met missed at crossings. The amplifier's headroom at 15 mA was -25.7 mV at ff, 85 C and 1.6 V and -35.5 mV at ff_wcs, and the pass inner loop had 44.7 degrees at ff_wcs and 15 mA. Both are mended on commit a5cfa6b (2.6). The table's `ota_headroom` and `inner_loop_pass` rows come from `signoff sim benches/crossings.toml` with the block benches of 2.6 at each crossing (`--samples 0 -j 1`) on that commit, and the other rows keep the figures of 375f772. Section 2.6 gives the coupling, sink-loop and regulator figures after the change.
 
 ## 4 Supply trunks of the drawn core
 
