@@ -2,8 +2,8 @@ ota_headroom: saturation margins of the amplifier at full load
 * ==============================================================================
 * ota_headroom.sp    Drain-source voltage above saturation, every device
 * ==============================================================================
-* Meant for ss at -20 C and 1.6 V with 15 mA. The kit's model reports vds and
-* vdss as magnitudes for both device types.
+* Runs at 15 mA, where the sink gate sits lowest. The kit's model reports vds
+* and vdss as magnitudes for both device types.
 
 .param iload=15m
 .include $ROOT/benches/linear_fixture.sp
@@ -30,8 +30,10 @@ let margin_mp2 = 1000*(@n.xota.xmp2.nsg13_hv_pmos[vds] - @n.xota.xmp2.nsg13_hv_p
 let margin_mnb = 1000*(@n.xota.xmnb.nsg13_hv_nmos[vds] - @n.xota.xmnb.nsg13_hv_nmos[vdss])
 let margin_mcn = 1000*(@n.xota.xmcn.nsg13_hv_nmos[vds] - @n.xota.xmcn.nsg13_hv_nmos[vdss])
 let margin_mnt = 1000*(@n.xota.xmnt.nsg13_hv_pmos[vds] - @n.xota.xmnt.nsg13_hv_pmos[vdss])
+let margin_mnc = 1000*(@n.xota.xmnc.nsg13_hv_nmos[vds] - @n.xota.xmnc.nsg13_hv_nmos[vdss])
+let margin_mnk = 1000*(@n.xota.xmnk.nsg13_hv_nmos[vds] - @n.xota.xmnk.nsg13_hv_nmos[vdss])
 
-print margin_mt margin_m1 margin_m2 margin_mb1 margin_mb2 margin_mb1x margin_mb2x margin_mc1 margin_mc2 margin_mp1 margin_mp2 margin_mnb margin_mcn margin_mnt
+print margin_mt margin_m1 margin_m2 margin_mb1 margin_mb2 margin_mb1x margin_mb2x margin_mc1 margin_mc2 margin_mp1 margin_mp2 margin_mnb margin_mcn margin_mnt margin_mnc margin_mnk
 let headroom_mv = margin_mt
 if margin_m1 < headroom_mv
   let headroom_mv = margin_m1
@@ -71,6 +73,12 @@ if margin_mcn < headroom_mv
 end
 if margin_mnt < headroom_mv
   let headroom_mv = margin_mnt
+end
+if margin_mnc < headroom_mv
+  let headroom_mv = margin_mnc
+end
+if margin_mnk < headroom_mv
+  let headroom_mv = margin_mnk
 end
 print headroom_mv
 .endc

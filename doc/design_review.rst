@@ -119,8 +119,8 @@ The first cut measured 248 to 349 mV of ripple and 143 to 178 mV of undershoot, 
    * - 12
      - At ss, -20 C and 1.6 V the amplifier's tail kept 0.18 V against a saturation voltage of 0.20 V.
      - medium
-     - The tail is mirrored from a local quarter-density diode and the input pair runs at 2 x 40 uA; the least margin is 67 mV at ss_cold and 15 mA.
-     - project row ``amplifier_headroom`` (``ota_headroom`` at ss_cold)
+     - The tail is mirrored from a local quarter-density diode and the input pair runs at 2 x 40 uA. The sink-gate pair later left saturation at ff and 85 C (design notes 2.6) and now has its own current-sink diode and cascode line; the least margin is 67.5 mV at ff_hot and 15 mA (``signoff sim`` of ``ota_headroom`` at the three corners).
+     - project row ``amplifier_headroom`` (``ota_headroom`` at every corner)
    * - 13
      - With the delay the first cut's blocks really have (about 11 ns) and k = 1.2, the ripple reaches 42 mV at ff_hot.
      - high
