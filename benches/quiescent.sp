@@ -13,6 +13,9 @@ Vsup   vsup     0       PWL(0 0  1u {vdd})
 
 Vset   load_set 0       0
 
+* 5 ns steps across the comparator's power-up flips, which keep the tighter
+* reltol (design notes 1.47)
+.options reltol=1e-4
 .tran 5n 10u uic
 .save i(Vsup)
 

@@ -25,6 +25,11 @@ SETTLE_STEP = "2n"
 SETTLE_STOP = "12u"
 SETTLE_MAX  = "5n"
 
+# The power-up takes steps of up to 5 ns across the comparator's first flips,
+# where only the tighter reltol has kept Newton's matrix regular (design
+# notes 1.47). It costs a few seconds here.
+SETTLE_RELTOL = "1e-4"
+
 # ------------------------------------------------------------------------------
 # Deck assembly
 # ------------------------------------------------------------------------------
@@ -77,6 +82,7 @@ def power_up(text, workdir, name="settle"):
     and the final node voltages as .nodeset lines."""
     deck = workdir / f"{name}.sp"
     control = (".control\n"
+               f"option reltol={SETTLE_RELTOL}\n"
                f"tran {SETTLE_STEP} {SETTLE_STOP} 0 {SETTLE_MAX} uic\n"
                f"wrnodev {name}.ic\n"
                "rusage time\n"

@@ -154,13 +154,19 @@ XNZT1 trip       lx_neg     gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XPAL0 armed      trip       al0        vin        sg13_hv_pmos w=6u     l=0.4u
 XPAL1 al0        armed_b    al2        vin        sg13_hv_pmos w=6u     l=0.4u
 XPAL4 al2        idle       vin        vin        sg13_hv_pmos w=6u     l=0.4u
-XNAL0 armed      trip       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNAL0 armed      trip       gnd        gnd        sg13_hv_nmos w=3u     l=0.45u             $ wide, clears the loaded node in about 1 ns
 XNAL1 armed      armed_b    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XNAL4 armed      idle       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XPAL2 armed_b    p_on       al1        vin        sg13_hv_pmos w=4u     l=0.4u
 XPAL3 al1        armed      vin        vin        sg13_hv_pmos w=4u     l=0.4u
-XNAL2 armed_b    p_on       gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+XNAL2 armed_b    p_on       gnd        gnd        sg13_hv_nmos w=2u     l=0.45u
 XNAL3 armed_b    armed      gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* Load on both latch nodes, so that a 0.5 ns step keeps Newton's matrix
+* regular through a flip: 1.5 C/h must exceed the cross-coupled pair's
+* 250 uS at mid-rail, as on the comparator's decision nodes.
+XCAL  armed      gnd                              cap_cmim     w=7.3u   l=7.3u              $ 80 fF, with about 25 fF of gates
+XCALB armed_b    gnd                              cap_cmim     w=5.16u  l=5.16u             $ 40 fF, with about 45 fF of gates
 
 * damping gate, on while disarmed
 XPDG0 damp       armed_b    vin        vin        sg13_hv_pmos w=2u     l=0.4u
@@ -236,5 +242,35 @@ XPZO0 lx_negb    c2         vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNZO0 lx_negb    c2         gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
 XPZO1 lx_neg     lx_negb    vin        vin        sg13_hv_pmos w=2u     l=0.4u
 XNZO1 lx_neg     lx_negb    gnd        gnd        sg13_hv_nmos w=1u     l=0.45u
+
+* ------------------------------------------------------------------------------
+* Step-control loads
+* ------------------------------------------------------------------------------
+* A 0.5 ns step that lands on the detector's output edge left Newton's iterate
+* unbounded on these nodes at ngspice's default reltol (design notes 1.47).
+* The detector's output chain gets 20 fF, the series-stack nodes 10 fF.
+
+XCZN0 lx_negb    gnd                              cap_cmim     w=3.65u  l=3.65u
+XCZN1 lx_neg     gnd                              cap_cmim     w=3.65u  l=3.65u
+XCZT  trip       gnd                              cap_cmim     w=3.65u  l=3.65u
+
+XCS0  trip0      gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS1  al0        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS2  al1        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS3  al2        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS4  nc0        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS5  nc1        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS6  nc2        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS7  nc3        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS8  nc4        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS9  pr0        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS10 pr1        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS11 cm0        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS12 cm1        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS13 az0        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS14 az1        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS15 src_gnd0   gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS16 lx0        gnd                              cap_cmim     w=2.6u   l=2.6u
+XCS17 pc         gnd                              cap_cmim     w=2.6u   l=2.6u
 
 .ends power_stage

@@ -224,6 +224,33 @@ With these, the model's switching frequency at 10 mA lies within 0.4 to 6.6 % of
 
 The planted comparator fault (the diodes of the decision pair at twice the cross halves' beta) first made the bench stop with an error at the comparator deck, but `signoff` counts a bench that gives no value as an error, not as a row that went from pass to fail, so the fault was not caught in the rehearsal of aa889bc. The bench now prints the band between the comparator's trips, which the project row `model_comparator_band` holds to 5 uA, and stops there without running the model when the band is below it. Under the fault the band is 0.31 uA at tt.
 
+### 1.47 Default reltol and the detector's output edge
+
+The configuration had kept `reltol=1e-4` from the early whole-circuit runs, and the transistor rows with the core took 10,800 to 12,900 CPU seconds against 8,000 (1.45). A copy of the ripple deck at tt (`signoff sim` run folder of commit 323b3e1, 9 us, one thread) gave the figures below. The device evaluation takes about 85 % of the time, so the solver alone gains little.
+
+| Setting | Ripple | fsw | Points a microsecond in the window | CPU |
+|---|---|---|---|---|
+| `reltol=1e-4`, Sparse (as configured) | 20.597 mV | 5.825 MHz | 5,263 | 234 s |
+| `reltol=1e-4`, KLU | 20.597 mV | 5.825 MHz | 5,262 | 213 s |
+| default `reltol` (1e-3), Sparse | 20.596 mV | 5.829 MHz | 3,119 | 146 s |
+| default `reltol`, KLU | 20.586 mV | 5.831 MHz | 3,119 | 126 s |
+
+A run of every bench with the default `reltol` and KLU (`signoff run` on a scratch tree of commit 323b3e1 with those options) agreed with the rehearsal of 70d1a72 within 0.06 mV of mean error, 0.02 mV of ripple and 0.05 % of efficiency, and took 7,505 CPU seconds for the whole configuration, but the regulation run at ff_hot and 2.0 V stopped with "timestep too small" at 12.63 us. The saved nodes of that run show the zero-current detector's output chain: with lx 0.75 mV below ground and the 0.5 ns step, lx_negb rose from 0.23 to 0.88 V in one step and lx_neg began to fall, and the next trial step, which takes the trip gate and the armed latch across their edges, ran into NaN. The looser tolerance lets steps of 0.3 to 0.5 ns stand on that edge where `reltol=1e-4` had cut them. The attempts, each a copy of that regulation deck at ff_hot and 2.0 V (20 us):
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | default `reltol`, Sparse | completes, 3.905 mV, 262 s |
+| 2 | `reltol=1e-4`, KLU | completes, 3.926 mV, 401 s |
+| 3 | 80 and 40 fF on the armed latch's nodes, its set and clear inputs widened, default `reltol`, KLU | stops at 16.14 us on the same edge |
+| 4 | as 3 with Sparse | stops at 15.85 us |
+| 5 | as 3 with `reltol=5e-4` | completes, 3.922 mV, 255 s |
+| 6 | as 3 with 20 fF on lx_negb, lx_neg and trip | completes, 3.846 mV, 218 s |
+| 7 | as 3 with 10 fF on each series-stack node of the power stage | completes, 3.928 mV, 218 s |
+
+Attempts 1 to 4 show that the default `reltol` passes or fails this case by its step history, as the 0.2 to 0.5 ns caps did before the comparator's capacitors (1.44). The power stage now carries the loads of attempts 3, 6 and 7 together, as kit MIM capacitors. The latch's nodes take 1.5 C/h above the cross-coupled pair's 250 uS at mid-rail (80 fF on armed with its 25 fF of gates, 40 fF on armed_b with its 45 fF), and the clear and set inputs are 3 and 2 um wide so that the latch still flips within about 1 ns. The detector's output chain gets 20 fF a node and the series-stack nodes 10 fF each, which bound Newton's iterate there through a step that lands on the edge. The loads slow the detector by about 2 ns: in `signoff run` of the whole configuration with them (scratch tree of commit f1f6d63), the detector opened at 0.20 mA at ss and 85 C against 0.33 mA before, the switch delay there was 3.31 ns against 3.26 ns, and the efficiency at 15 mA read 75.45, 75.15 and 75.70 % at tt, ss_cold and ff_hot, 0.2 % below the rehearsal of 70d1a72. Every whole-circuit run of that configuration completed.
+
+One power-up did not. The settling transient of the `loop` bench at ss_cold and 15 mA, which takes steps of up to 5 ns because it must reach 12 us cheaply, stopped at 1.93 us with the default `reltol`, at the comparator's first flips, where the 40 fF of 1.44 are regular only below 0.57 ns. With `reltol=1e-4` the same deck completes in 25 s. The power-up of `settled_ac.py` (loop, supply rejection and the model's linear-stage decks) and the quiescent bench, the two transients without the 0.5 ns cap, therefore keep `reltol=1e-4`, which every rehearsal has run. The configuration runs with ngspice's default `reltol` and KLU, which no bench's analysis forbids (KLU breaks only `.noise`, which no bench runs).
+
 ## 2 Attempts at missed rows
 
 Each table below lists the attempts at a row that was missed, with the run that gave each figure. Whole-circuit figures from scratch runs were taken with `signoff sim signoff/hybrid.toml BENCH --corner C --samples 0`, one thread per run, on the schematic unless the extracted core is named.
