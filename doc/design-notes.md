@@ -249,6 +249,8 @@ A run of every bench with the default `reltol` and KLU (`signoff run` on a scrat
 
 Attempts 1 to 4 show that the default `reltol` passes or fails this case by its step history, as the 0.2 to 0.5 ns caps did before the comparator's capacitors (1.44). The power stage now carries the loads of attempts 3, 6 and 7 together, as kit MIM capacitors. The latch's nodes take 1.5 C/h above the cross-coupled pair's 250 uS at mid-rail (80 fF on armed with its 25 fF of gates, 40 fF on armed_b with its 45 fF), and the clear and set inputs are 3 and 2 um wide so that the latch still flips within about 1 ns. The detector's output chain gets 20 fF a node and the series-stack nodes 10 fF each, which bound Newton's iterate there through a step that lands on the edge. The loads slow the detector by about 2 ns: in `signoff run` of the whole configuration with them (scratch tree of commit f1f6d63), the detector opened at 0.20 mA at ss and 85 C against 0.33 mA before, the switch delay there was 3.31 ns against 3.26 ns, and the efficiency at 15 mA read 75.45, 75.15 and 75.70 % at tt, ss_cold and ff_hot, 0.2 % below the rehearsal of 70d1a72. Every whole-circuit run of that configuration completed.
 
+The sequencer's forced `trtol=1` still costs about 1.6 times: a copy of the efficiency deck at ss_cold (run folder of that configuration run) took 41,503 time points and 193 CPU s with the d_cosim sequencer and 26,678 points and 121 s with `release` from a source at the same time, for 75.148 and 75.144 % of efficiency.
+
 One power-up did not. The settling transient of the `loop` bench at ss_cold and 15 mA, which takes steps of up to 5 ns because it must reach 12 us cheaply, stopped at 1.93 us with the default `reltol`, at the comparator's first flips, where the 40 fF of 1.44 are regular only below 0.57 ns. With `reltol=1e-4` the same deck completes in 25 s. The power-up of `settled_ac.py` (loop, supply rejection and the model's linear-stage decks) and the quiescent bench, the two transients without the 0.5 ns cap, therefore keep `reltol=1e-4`, which every rehearsal has run. The configuration runs with ngspice's default `reltol` and KLU, which no bench's analysis forbids (KLU breaks only `.noise`, which no bench runs).
 
 ## 2 Attempts at missed rows
