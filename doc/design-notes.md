@@ -383,24 +383,24 @@ XMCN still leaves saturation at no load with ff devices at 85 C, 32 mV below it 
 
 ## 3 Crossing runs
 
-Every block's shortest bench was run once at the crossings of the specification's ranges by `make crossings`, end to end on the design of commit 375f772 (ten `signoff sim` runs, two threads each; its corners ff_wcs and ss_bcs are in `benches/crossings.toml`). The target ran every crossing and ended with "5 of 10 runs missed a row or failed". The table gives the main figures.
+Every block's shortest bench was run once at the crossings of the specification's ranges by `make crossings`, end to end on the design of commit d294220 (ten `signoff sim` runs, two threads each; its corners ff_wcs and ss_bcs are in `benches/crossings.toml`). The target ran every crossing and ended with "5 of 10 runs missed a row or failed", where every miss is one of the two rows listed with three attempts. The table gives the main figures.
 
 | Block | Bench | ss, 85 C, 1.6 V | ff, -20 C, 2.0 V | ff, 85 C, 1.6 V | ff, wcs passives | ss, bcs passives | Result |
 |---|---|---|---|---|---|---|---|
-| bias, divider | `bias_divider` | units 4.99 and 4.97 uA, ratio 2.401 | 5.01 and 5.15 uA, 2.401 | 5.00 and 5.03 uA, 2.401 | 5.02 and 5.15 uA, 2.401 | 4.99 and 4.94 uA, 2.401 | pass |
+| bias, divider | `bias_divider` | units 4.99 and 4.97 uA, ratio 2.401 | 5.01 and 5.15 uA, 2.401 | 5.00 and 5.03 uA, 2.401 | 5.01 and 5.15 uA, 2.401 | 4.99 and 4.94 uA, 2.401 | pass |
 | level_shifter | `level_shifter_levels` | low 0.028 V | 0.033 V | 0.023 V | 0.021 V | 0.041 V | pass; 0.036 V at ss, -20 C, 2.0 V |
-| power_stage | `power_stage_loads` | zcd 0.33 mA at 3 mA, ctrl to lx 3.26 ns | 1.29 mA, 1.76 ns | 0.71 mA, 2.50 ns | 0.89 mA, 2.05 ns | 0.52 mA, 2.86 ns | pass |
+| power_stage | `power_stage_loads` | zcd 0.20 mA at 3 mA, ctrl to lx 3.31 ns | 1.25 mA, 1.75 ns | 0.64 mA, 2.50 ns | 0.84 mA, 2.04 ns | 0.40 mA, 2.90 ns | pass |
 | comparator | `comparator_trip` | delay 11.35 ns | 10.82 ns | 9.26 ns | 10.85 ns | 9.51 ns | misses 4 ns everywhere (2.2) |
 | conveyor | `conveyor_gain` | gain 0.973, tracking 1.46 ns | 1.030, 1.24 ns | 0.991, 1.17 ns | 1.039, 1.50 ns | 0.967, 1.32 ns | pass |
 | class_ab | `class_ab_gout`, standing current at 1.25 mA | 0.968 mA | 0.735 | 0.928 | 0.775 | 0.994 | misses 1.0 to 1.2 mA everywhere (2.3) |
-| coupling, ota | `ota_coupling`, k_pass and k_sink | 2.19 and 1.98 | 1.77 and 1.97 | 1.76 and 1.64 | 2.12 and 1.76 | 1.84 and 1.98 | pass |
-| ota | `ota_headroom` | 79.5 mV | 126.5 mV | 75.6 mV | 93.7 mV | 97.6 mV | pass on a5cfa6b (2.6) |
-| class_ab | `inner_loop_pass`, worst margin | 50.9 deg | 54.6 | 55.8 | 50.3 | 55.4 | pass on a5cfa6b (2.6) |
-| class_ab | `inner_loop_sink`, worst margin | 88.3 deg | 85.5 | 125.8 | 180 | 99.1 | pass (180 means no crossover) |
-| ota, class_ab | `linear_loop`, worst margin | 62.8 deg, 23.0 dB | 62.1 deg, 21.5 dB | 66.6 deg, 21.2 dB | 71.3 deg, 19.3 dB | 61.7 deg, 24.0 dB | pass |
+| coupling, ota | `ota_coupling`, k_pass and k_sink | 2.14 and 2.48 | 1.71 and 2.35 | 1.71 and 2.15 | 2.06 and 2.45 | 1.78 and 2.36 | pass |
+| ota | `ota_headroom` | 79.5 mV | 126.6 mV | 75.6 mV | 93.7 mV | 97.6 mV | pass |
+| class_ab | `inner_loop_pass`, worst margin | 50.9 deg | 54.6 | 55.8 | 50.3 | 55.4 | pass |
+| class_ab | `inner_loop_sink`, worst margin | 82.5 deg | 88.6 | 89.6 | 93.0 | 100.3 | pass |
+| ota, class_ab | `linear_loop`, worst margin | 64.8 deg, 24.8 dB | 63.2 deg, 23.4 dB | 61.3 deg, 24.2 dB | 64.1 deg, 23.2 dB | 63.1 deg, 26.9 dB | pass |
 | sense core | `sense`, ratio error | 1.61 % | 6.29 % | 1.08 % | 4.62 % | 1.14 % | pass |
 
-On commit 375f772 two rows that the sign-off corners met missed at crossings. The amplifier's headroom at 15 mA was -25.7 mV at ff, 85 C and 1.6 V and -35.5 mV at ff_wcs, and the pass inner loop had 44.7 degrees at ff_wcs and 15 mA. Both are mended on commit a5cfa6b (2.6). The table's `ota_headroom` and `inner_loop_pass` rows come from `signoff sim benches/crossings.toml` with the block benches of 2.6 at each crossing (`--samples 0 -j 1`) on that commit, and the other rows keep the figures of 375f772. Section 2.6 gives the coupling, sink-loop and regulator figures after the change.
+An earlier run, on commit 375f772, missed two rows that the sign-off corners met: the amplifier's headroom at 15 mA was -25.7 mV at ff, 85 C and 1.6 V and -35.5 mV at ff_wcs, and the pass inner loop had 44.7 degrees at ff_wcs and 15 mA. Both were mended on commit a5cfa6b (2.6). The power stage's step-control loads of 1.47 slowed its zero-current detector by about 2 ns, so the detector now opens at 0.20 mA at ss, 85 C and 1.6 V against 0.33 mA on 375f772.
 
 ## 4 Supply trunks of the drawn core
 
