@@ -35,24 +35,24 @@ The table below gives the operating modes.
 
 ## 4 Electrical characteristics
 
-The figures below come from the last `signoff run signoff/hybrid.toml` in this tree, at commit 70d1a72 (`build/signoff/hybrid/spec/values.csv`). Each is the worst value at its corner over the row's conditions and samples: tt is 1.8 V and 27 C, ss_cold 1.6 V and -20 C with worst-case passives, ff_hot 2.0 V and 85 C with best-case passives. Rows at a fixed input are run at that input at every corner. The source column says whether a figure comes from the schematic, the extracted layout or the model. Every whole-circuit bench simulates the extracted core with the other blocks as schematics, which `signoff` reports as the schematic.
+The figures below come from the last `signoff run signoff/hybrid.toml` in this tree, at commit 15c1daa (`build/signoff/hybrid/spec/values.csv`). Each is the worst value at its corner over the row's conditions and samples: tt is 1.8 V and 27 C, ss_cold 1.6 V and -20 C with worst-case passives, ff_hot 2.0 V and 85 C with best-case passives. Rows at a fixed input are run at that input at every corner. The source column says whether a figure comes from the schematic, the extracted layout or the model. Every whole-circuit bench simulates the extracted core with the other blocks as schematics, which `signoff` reports as the schematic.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Mean output error from 1.2 V, untrimmed, loads 0 to 15 mA, input 1.6 to 2.0 V (mV) | at most 48 mV | 3.86 | 3.883 | 4.77 | schematic | met |
-| Mean output error from 1.2 V, untrimmed, loads 0 to 15 mA, fixed-seed mismatch samples (mV) | at most 48 mV | 13.2 |  |  | schematic | met |
-| Steady output ripple peak to peak at 10 mA (mV) | at most 40 mV | 20.6 | 15.92 | 31.21 | schematic | met |
-| Steady output ripple peak to peak at 10 mA, fixed-seed mismatch samples (mV) | at most 40 mV | 24.08 |  |  | schematic | met |
-| Efficiency at 15 mA, 1.8 V input, with quiescent, driver and inductor losses (%) | at least 72 % | 75.64 | 75.39 | 75.93 | schematic | met |
-| Undershoot from the mean output for a 1 to 15 mA load step with 1 us edges (mV) | at most 80 mV | 13.98 | 10.92 | 24.21 | schematic | met |
-| Supply rejection at 100 kHz, 0.3 mA load, 1.8 V input, switch idle (dB) | at least 24 dB | 33.41 | 33.59 | 32.15 | schematic | met |
-| Input current at no load, 1.8 V input (uA) | at most 600 uA | 503.9 |  |  | schematic | met |
-| Switching frequency of the model at 10 mA against the transistors at the same corner (%) | at most 20 % | 2.369 | 6.635 | 0.4382 | model and extracted layout | met |
-| Whole circuit through the 0.3 to 15 mA load profile, worst plateau mean error from 1.2 V (mV) | at most 48 mV | 3.822 |  |  | schematic | met |
-| Share of the 15 mA load carried by the inductor (%) | at least 80 % | 89.87 | 89.64 | 90.18 | schematic | met |
-| Regulation loop phase margin, switch idle, 500 pF load, loads 0, 2 and 15 mA (deg) | at least 45 deg | 68.82 | 70.43 | 75.79 | schematic | met |
-| Regulation loop gain margin, switch idle, 500 pF load, loads 0, 2 and 15 mA (dB) | at least 10 dB | 19.33 | 22.01 | 17.57 | schematic | met |
-| Power-up with enable high: from vin reaching its value to the last entry of the output into 1.2 V +- 48 mV, soft-start hold of 32 cycles of a 10 MHz clock, 80 ohm load (us) | at most 20 us | 0.7105 | 1.104 | 0.3795 | schematic | met |
+| Mean output error from 1.2 V, untrimmed, loads 0 to 15 mA, input 1.6 to 2.0 V (mV) | at most 48 mV | 3.817 | 3.098 | 4.139 | schematic | met |
+| Mean output error from 1.2 V, untrimmed, loads 0 to 15 mA, fixed-seed mismatch samples (mV) | at most 48 mV | 13.59 |  |  | schematic | met |
+| Steady output ripple peak to peak at 10 mA (mV) | at most 40 mV | 20.4 | 15.59 | 28.7 | schematic | met |
+| Steady output ripple peak to peak at 10 mA, fixed-seed mismatch samples (mV) | at most 40 mV | 21.02 |  |  | schematic | met |
+| Efficiency at 15 mA, 1.8 V input, with quiescent, driver and inductor losses (%) | at least 72 % | 75.45 | 75.15 | 75.7 | schematic | met |
+| Undershoot from the mean output for a 1 to 15 mA load step with 1 us edges (mV) | at most 80 mV | 14.27 | 11.01 | 23.1 | schematic | met |
+| Supply rejection at 100 kHz, 0.3 mA load, 1.8 V input, switch idle (dB) | at least 24 dB | 36.48 | 36.96 | 35.12 | schematic | met |
+| Input current at no load, 1.8 V input (uA) | at most 600 uA | 517.7 |  |  | schematic | met |
+| Switching frequency of the model at 10 mA against the transistors at the same corner (%) | at most 20 % | 3.508 | 7.479 | 2.449 | model and extracted layout | met |
+| Whole circuit through the 0.3 to 15 mA load profile, worst plateau mean error from 1.2 V (mV) | at most 48 mV | 3.67 |  |  | schematic | met |
+| Share of the 15 mA load carried by the inductor (%) | at least 80 % | 89.76 | 89.58 | 90.02 | schematic | met |
+| Regulation loop phase margin, switch idle, 500 pF load, loads 0, 2 and 15 mA (deg) | at least 45 deg | 70.41 | 72.61 | 68.52 | schematic | met |
+| Regulation loop gain margin, switch idle, 500 pF load, loads 0, 2 and 15 mA (dB) | at least 10 dB | 21.49 | 25.22 | 21.03 | schematic | met |
+| Power-up with enable high: from vin reaching its value to the last entry of the output into 1.2 V +- 48 mV, soft-start hold of 32 cycles of a 10 MHz clock, 80 ohm load (us) | at most 20 us | 1.114 | 1.226 | 0.8161 | schematic | met |
 | Failed checks of the self-checking sequencer bench (ratio) | at most 0 | 0 |  |  | configured | met |
 | Unknown output values after reset in Icarus (ratio) | at most 0 | 0 |  |  | configured | met |
 | Setup slack of the routed sequencer, slow corner, 5% derate (ns) | at least 0 ns | 9.444 |  |  | configured | met |
@@ -60,29 +60,29 @@ The figures below come from the last `signoff run signoff/hybrid.toml` in this t
 | Setup slack of the routed sequencer, fast corner, 5% derate (ns) | at least 0 ns | 9.795 |  |  | configured | met |
 | Hold slack of the routed sequencer, fast corner, 5% derate (ns) | at least 0 ns | 0.125 |  |  | configured | met |
 | Violations left by the detailed router (ratio) | at most 0 | 0 |  |  | configured | met |
-| Steady output ripple peak to peak at 10 mA (mV) | at most 15 mV | 20.6 | 15.92 | 31.21 | schematic | stretch, gates nothing |
-| Efficiency at 15 mA on the model (%) | at least 80 % | 77.06 | 79.07 | 75.55 | model and extracted layout | stretch, gates nothing |
-| Output peak to peak at the end of the no-load plateau, 3 us after a 0.2 mA load pulse (mV) | at most 2 mV | 1.049 | 0.818 | 1.517 | schematic | met |
-| Largest drop of the PMOS switch gate below vin from the start of the ramp until release rises (V) | at most 0.3 V | 0.1315 | 0.1557 | 0.1034 | schematic | met |
-| Time from release to the third rising edge at lx, so the switch runs after the hold (us) | at most 25 us | 1.093 | 1.665 | 0.8573 | schematic | met |
+| Steady output ripple peak to peak at 10 mA (mV) | at most 15 mV | 20.4 | 15.59 | 28.7 | schematic | stretch, gates nothing |
+| Efficiency at 15 mA on the model (%) | at least 80 % | 76.96 | 79.46 | 75.38 | model and extracted layout | stretch, gates nothing |
+| Output peak to peak at the end of the no-load plateau, 3 us after a 0.2 mA load pulse (mV) | at most 2 mV | 0.673 | 1.942 | 1.32 | schematic | met |
+| Largest drop of the PMOS switch gate below vin from the start of the ramp until release rises (V) | at most 0.3 V | 0.1314 | 0.1554 | 0.1033 | schematic | met |
+| Time from release to the third rising edge at lx, so the switch runs after the hold (us) | at most 25 us | 1.093 | 1.663 | 0.8559 | schematic | met |
 | Comparator delay from a 10 uA rising or 2.5 uA falling crossing of in_n at 0.3 uA/ns to out at half supply, the worse of the two (ns) | at most 4 ns | 10.54 | 10.36 | 10.03 | schematic | not met, listed |
-| Delay of the z current behind the x current on a 0.3 uA/ns ramp, at 10 uA rising and 2.5 uA falling, the worse of the two (ns) | at most 2 ns | 1.121 | 1.32 | 1.502 | schematic | met |
+| Delay of the z current behind the x current on a 0.3 uA/ns ramp, at 10 uA rising and 2.5 uA falling, the worse of the two (ns) | at most 2 ns | 1.121 | 1.318 | 1.502 | schematic | met |
 | Current gain from x to z at 2.5, 10 and 15 uA, the plateau farthest from 1 (ratio) | 0.95 to 1.05 | 0.9952 | 0.9669 | 1.039 | schematic | met |
-| Standing current of the class-AB stage with the switch idle, from no load to 10 mA (mA) | 0.15 to 1.5 mA | 0.2157 | 1.475 | 0.1579 | schematic | met |
-| Standing current at 1.25 mA of linear current, the mean of the comparator band while the switch runs (mA) | 1 to 1.2 mA | 0.8643 | 0.9928 | 0.7751 | schematic | not met, listed |
-| Least pass-gate excursion over output excursion from 3 to 7 MHz at 10 mA (ratio) | at least 1.5 | 1.987 | 2.182 | 1.787 | schematic | met |
-| Least sink-gate excursion over output excursion from 3 to 7 MHz at 10 mA (ratio) | at least 1.5 | 2.018 | 2.162 | 1.634 | schematic | met |
-| Phase margin of the pass gate's current-buffer loop, broken at the common-gate source (deg) | at least 45 deg | 46.43 | 45.23 | 48.5 | schematic | met |
-| Phase margin of the sink gate's current-buffer loop, broken at the common-gate source (deg) | at least 45 deg | 78.35 | 98.98 | 180 | schematic | met |
-| Least drain-source voltage above saturation of any amplifier device at 15 mA (mV) | at least 50 mV |  | 97.53 |  | schematic | met |
-| Phase margin of the linear regulator alone, broken between the output and the divider (deg) | at least 45 deg | 62.3 | 63.97 | 69.42 | schematic | met |
-| Gain margin of the linear regulator alone, broken between the output and the divider (dB) | at least 10 dB | 21.98 | 23.93 | 19.77 | schematic | met |
+| Standing current of the class-AB stage with the switch idle, from no load to 10 mA (mA) | 0.15 to 1.5 mA | 0.2158 | 1.474 | 0.1577 | schematic | met |
+| Standing current at 1.25 mA of linear current, the mean of the comparator band while the switch runs (mA) | 1 to 1.2 mA | 0.8645 | 0.9925 | 0.7751 | schematic | not met, listed |
+| Least pass-gate excursion over output excursion from 3 to 7 MHz at 10 mA (ratio) | at least 1.5 | 1.922 | 2.11 | 1.733 | schematic | met |
+| Least sink-gate excursion over output excursion from 3 to 7 MHz at 10 mA (ratio) | at least 1.5 | 2.464 | 2.666 | 2.191 | schematic | met |
+| Phase margin of the pass gate's current-buffer loop, broken at the common-gate source (deg) | at least 45 deg | 52.47 | 51.63 | 54.12 | schematic | met |
+| Phase margin of the sink gate's current-buffer loop, broken at the common-gate source (deg) | at least 45 deg | 80.68 | 99.93 | 104.4 | schematic | met |
+| Least drain-source voltage above saturation of any amplifier device at 15 mA (mV) | at least 50 mV | 106 | 79.55 | 67.52 | schematic | met |
+| Phase margin of the linear regulator alone, broken between the output and the divider (deg) | at least 45 deg | 63.97 | 66.32 | 61.91 | schematic | met |
+| Gain margin of the linear regulator alone, broken between the output and the divider (dB) | at least 10 dB | 23.87 | 26.91 | 23.5 | schematic | met |
 | Spread of the regulator's output error at 1 mA over fixed-seed mismatch samples (mV) | at most 10 mV |  |  |  | schematic | met |
-| Delay from ctrl to the lx edge at 15 mA, the larger of turn-on and turn-off (ns) | at most 3.5 ns | 2.227 | 2.864 | 2.047 | schematic | met |
+| Delay from ctrl to the lx edge at 15 mA, the larger of turn-on and turn-off (ns) | at most 3.5 ns | 2.217 | 2.909 | 2.034 | schematic | met |
 | Level shifter output while its input is low, through the vin ramp and without the logic rail (V) | at most 0.1 V | 0.03072 | 0.03504 | 0.02405 | schematic | met |
-| Inductor current when the zero-current detector opens the low-side switch at 3 mA, so that it opens before the current reverses (mA) | at least 0 mA | 0.748 | 0.5064 | 0.9436 | schematic | met |
-| Inductor current when the zero-current detector opens the low-side switch at 3 mA, ss devices at 85 C (mA) | at least 0 mA |  | 0.3308 |  | schematic | met |
-| Delay from ctrl to the lx edge at 15 mA, the larger of turn-on and turn-off, ss devices at 85 C (ns) | at most 3.5 ns |  | 3.262 |  | schematic | met |
+| Inductor current when the zero-current detector opens the low-side switch at 3 mA, so that it opens before the current reverses (mA) | at least 0 mA | 0.6774 | 0.3633 | 0.9072 | schematic | met |
+| Inductor current when the zero-current detector opens the low-side switch at 3 mA, ss devices at 85 C (mA) | at least 0 mA |  | 0.2006 |  | schematic | met |
+| Delay from ctrl to the lx edge at 15 mA, the larger of turn-on and turn-off, ss devices at 85 C (ns) | at most 3.5 ns |  | 3.311 |  | schematic | met |
 | Band between the comparator's rising and falling trips that the model is characterised with, two thirds of the 7.5 uA it is built on (uA) | at least 5 uA | 7.638 | 7.534 | 7.498 | model and extracted layout | met |
 
 The drawn core is judged on its own in `signoff/core.toml`, from its extraction.
@@ -93,7 +93,7 @@ The drawn core is judged on its own in `signoff/core.toml`, from its extraction.
 
 ## 5 Loop model
 
-The real-number model of the loop (`model/`) runs with the thresholds, gains, delays, resistances and losses that the model bench measures on the blocks at each corner, with the corner's own input. It gives the efficiency against load below (`make model` at commit 70d1a72, `build/model/efficiency.csv`). The transistors' efficiency at 15 mA and 1.8 V is plotted at each corner for comparison.
+The real-number model of the loop (`model/`) runs with the thresholds, gains, delays, resistances and losses that the model bench measures on the blocks at each corner, with the corner's own input. It gives the efficiency against load below (`make model` at commit 15c1daa, `build/model/efficiency.csv`). The transistors' efficiency at 15 mA and 1.8 V is plotted at each corner for comparison.
 
 ![Efficiency against load](efficiency.png)
 
@@ -101,13 +101,13 @@ The model's figures at 15 mA are given in the next table.
 
 | Corner | Input | Efficiency at 15 mA | Switching frequency at 15 mA | Inductor share |
 |---|---|---|---|---|
-| tt | 1.8 V | 77.1 % | 5.71 MHz | 89.9 % |
-| ss_cold | 1.6 V | 79.1 % | 3.92 MHz | 89.7 % |
-| ff_hot | 2.0 V | 75.5 % | 6.96 MHz | 90.7 % |
+| tt | 1.8 V | 77.0 % | 5.71 MHz | 89.9 % |
+| ss_cold | 1.6 V | 79.5 % | 3.92 MHz | 89.7 % |
+| ff_hot | 2.0 V | 75.4 % | 7.01 MHz | 90.6 % |
 
 ## 6 Typical waveforms
 
-The waveforms below come from `make datasheet`'s own runs of the bench stimuli at tt with the extracted core (`doc/plots/plots.toml`), at commit 70d1a72. The output ripple and inductor current at 10 mA are shown first.
+The waveforms below come from `make datasheet`'s own runs of the bench stimuli at tt with the extracted core (`doc/plots/plots.toml`), at commit 15c1daa. The output ripple and inductor current at 10 mA are shown first.
 
 ![Ripple at 10 mA](ripple.png)
 
@@ -131,7 +131,6 @@ Each item below is open in `signoff/pending`, with its reason.
 |---|---|
 | `hybrid:spec:comparator_delay` | 10.54 ns at tt, 10.36 ns at ss_cold, 10.03 ns at ff_hot against 4 ns (comparator_trip, signoff sim with the decision-node capacitors of design notes 1.44); three attempts in design notes 2.2; the 40 fF on each decision node keep whole-circuit runs regular (1.44); the ripple row that the delay budget serves is met |
 | `hybrid:spec:standing_current_switching` | 0.864 mA at tt, 0.993 mA at ss_cold, 0.775 mA at ff_hot against 1.0 to 1.2 mA at 1.25 mA of linear current (class_ab_gout, rehearsal of 3404e64); three attempts in design notes 2.3; ripple and efficiency are met |
-| `crossings` | make crossings on commit 375f772: amplifier headroom -25.7 mV at ff, 85 C, 1.6 V and -35.5 mV at ff_wcs against 50 mV, pass inner loop 44.7 deg at ff_wcs and 15 mA against 45 deg (design notes 3); no attempt yet |
 
 ## 8 Layout
 
