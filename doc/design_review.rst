@@ -169,12 +169,12 @@ After the new output stage and the drawn core, CI took 86 to 112 minutes on 8 co
    * - 19
      - After the retiming the whole-circuit runs hold about 240 us of switching. At 20,000 time points a microsecond and 3.5 ms a point that is about 16,800 CPU seconds, and about 19,000 with the block benches, against 12,000 for the whole of CI.
      - high
-     - The configuration keeps ngspice's default ``chgtol`` and ``trtol``, the comparator's decision nodes carry 40 fF each, the switching decks cap their step at 0.5 ns, and the steady-state benches drive ``release`` from a source (design notes 1.44): 4,379 to 5,867 points a microsecond, 26 to 31 % of before. The transistor rows still take 10,800 to 12,900 CPU seconds against 8,000, and the README gives the arithmetic per bench.
+     - The configuration keeps ngspice's default ``chgtol`` and ``trtol``, the comparator's decision nodes carry 40 fF each, the switching decks cap their step at 0.5 ns, and the steady-state benches drive ``release`` from a source (design notes 1.44): 4,379 to 5,867 points a microsecond, 26 to 31 % of before. With ngspice's default ``reltol`` and KLU, and step-control loads on the power stage's armed latch, detector output and stack nodes (design notes 1.47), 2,799 to 3,391 points a microsecond, and the transistor rows and the core took about 6,300 CPU seconds against 8,000 in the rehearsal of 15c1daa.
      - total CPU of ``.ci/run`` and the README's per-bench table; ``ripple.points_per_us`` at every corner
    * - 20
      - The model bench adds a 10 mA transistor run and a characterisation at each corner, and its circuit fault reruns a row at every corner, about 4,000 to 5,000 CPU seconds that the budget did not hold.
      - high
-     - The transistor rows and the core are budgeted at 8,000 of the 12,000 CPU seconds.
+     - The transistor rows and the core are budgeted at 8,000 of the 12,000 CPU seconds. The whole ``.ci/run``, model bench, faults and flow included, took 7,325 CPU seconds and 16.9 minutes in the rehearsal of 15c1daa.
      - total CPU of ``.ci/run`` once the model and flow are in
    * - 21
      - At ss_cold's 4.69 MHz the sixth ``ctrl`` edge after a 1 us window's start comes 1.07 to 1.28 us in, so the ripple and efficiency measures would fail depending on phase, and a peak-to-peak over 4.7 cycles under-samples the row at most risk.
