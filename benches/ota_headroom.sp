@@ -34,52 +34,8 @@ let margin_mnc = 1000*(@n.xota.xmnc.nsg13_hv_nmos[vds] - @n.xota.xmnc.nsg13_hv_n
 let margin_mnk = 1000*(@n.xota.xmnk.nsg13_hv_nmos[vds] - @n.xota.xmnk.nsg13_hv_nmos[vdss])
 
 print margin_mt margin_m1 margin_m2 margin_mb1 margin_mb2 margin_mb1x margin_mb2x margin_mc1 margin_mc2 margin_mp1 margin_mp2 margin_mnb margin_mcn margin_mnt margin_mnc margin_mnk
-let headroom_mv = margin_mt
-if margin_m1 < headroom_mv
-  let headroom_mv = margin_m1
-end
-if margin_m2 < headroom_mv
-  let headroom_mv = margin_m2
-end
-if margin_mb1 < headroom_mv
-  let headroom_mv = margin_mb1
-end
-if margin_mb2 < headroom_mv
-  let headroom_mv = margin_mb2
-end
-if margin_mb1x < headroom_mv
-  let headroom_mv = margin_mb1x
-end
-if margin_mb2x < headroom_mv
-  let headroom_mv = margin_mb2x
-end
-if margin_mc1 < headroom_mv
-  let headroom_mv = margin_mc1
-end
-if margin_mc2 < headroom_mv
-  let headroom_mv = margin_mc2
-end
-if margin_mp1 < headroom_mv
-  let headroom_mv = margin_mp1
-end
-if margin_mp2 < headroom_mv
-  let headroom_mv = margin_mp2
-end
-if margin_mnb < headroom_mv
-  let headroom_mv = margin_mnb
-end
-if margin_mcn < headroom_mv
-  let headroom_mv = margin_mcn
-end
-if margin_mnt < headroom_mv
-  let headroom_mv = margin_mnt
-end
-if margin_mnc < headroom_mv
-  let headroom_mv = margin_mnc
-end
-if margin_mnk < headroom_mv
-  let headroom_mv = margin_mnk
-end
+compose margins values margin_mt margin_m1 margin_m2 margin_mb1 margin_mb2 margin_mb1x margin_mb2x margin_mc1 margin_mc2 margin_mp1 margin_mp2 margin_mnb margin_mcn margin_mnt margin_mnc margin_mnk
+let headroom_mv = vecmin(margins)
 print headroom_mv
 .endc
 .end
